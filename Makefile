@@ -1,0 +1,39 @@
+# Kisaro
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+include design/sky130/netlist.mk
+
+SKY130_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SKY130_GDS := build/sky130/layout/csa_shaper.gds
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
+
+.PHONY: all netlist layout signoff test clean
+all: netlist layout
+
+netlist: netlist-sky130
+
+layout: $(SKY130_GDS)
+
+$(SKY130_GDS): layout/sky130/csa_shaper.tcl layout/sky130/lib.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(SKY130_MAGICRC) layout/sky130/csa_shaper.tcl < /dev/null
+	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
+
+signoff: $(VENV)/installed netlist layout
+	PATH=$(abspath $(VENV))/bin:$$PATH \
+		signoff run signoff/csa_shaper_sky130.toml
+
+test: $(VENV)/installed
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,22 @@
+* csa_shaper power-on from 0 V with a 1 us and a 1 ms supply ramp
+XDUT in out vdd vss csa_shaper
+VDD vdd 0 PWL(0 0 1u {vdd})
+VSS vss 0 0
+CDET in vss 2p
+CLOAD out vss 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* ramp in 1 us and hold
+tran 10n 1m 0 200n uic
+wrdata fast.dat v(xdut.xbias.vptat) v(xdut.co) v(xdut.xbias.st)
+let supply = v(vdd)[length(v(vdd)) - 1]
+
+* ramp in 1 ms and hold
+alter @vdd[pwl] = [ 0 0 1m $&supply ]
+tran 10n 2m 0 1u uic
+wrdata slow.dat v(xdut.xbias.vptat) v(xdut.co) v(xdut.xbias.st)
+.endc
+.end

@@ -1,0 +1,482 @@
+"""Channel bench measurements."""
+
+import argparse
+import bisect
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ELEMENTARY_CHARGE = 1.602176634e-19
+ELECTRONS_PER_FC = 1e-15 / ELEMENTARY_CHARGE
+BASELINE_WINDOW = 50e-9
+BASELINE_SAMPLES = 3
+BAND_TOLERANCE = 1e-3
+MIN_ROWS = 3
+GAIN_CHARGE = 10.0
+AMPLITUDE_CHARGE = 20.0
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+class MeasureError(Exception):
+    """A figure that cannot be trusted."""
+
+
+# Input checks
+
+def check_finite(values, name):
+    for value in values:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} holds {value}")
+
+
+def check_samples(x, y, x_name, y_name):
+    if not x:
+        raise MeasureError(f"{x_name} holds no samples")
+    if len(x) != len(y):
+        raise MeasureError(f"{x_name} has {len(x)} values but {y_name} has {len(y)}")
+    check_finite(x, x_name)
+    check_finite(y, y_name)
+
+
+def check_increasing(values, name):
+    for i in range(1, len(values)):
+        if not values[i] > values[i - 1]:
+            raise MeasureError(
+                f"{name} is not increasing at point {i} ({values[i - 1]:g} then {values[i]:g})"
+            )
+
+
+# Data files
+
+def parse_number(field, where):
+    if NUMBER.fullmatch(field):
+        value = float(field)
+        if math.isfinite(value):
+            return value
+        raise MeasureError(f"{where}: '{field}' is out of the float range")
+
+    bare = field.lower().lstrip("+-")
+    if bare == "nan":
+        raise MeasureError(f"{where}: field is NaN")
+    if bare in ("inf", "infinity"):
+        raise MeasureError(f"{where}: field is infinite")
+    raise MeasureError(f"{where}: '{field}' is not a number")
+
+
+def read_columns(path, *required):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+    # Split the header from the rows
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    _, names = lines[0]
+    names = [name.lower() for name in names]
+    if all(NUMBER.fullmatch(name) for name in names):
+        raise MeasureError(f"{path}: first line holds numbers, not column names (set wr_vecnames)")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column name in {' '.join(names)}")
+
+    # Parse the rows
+    columns = {name: [] for name in names}
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}:{number}: {len(fields)} fields where the header names {len(names)} columns"
+            )
+        for name, field in zip(names, fields):
+            columns[name].append(parse_number(field, f"{path}:{number}: column {name}"))
+    rows = len(lines) - 1
+    if rows < MIN_ROWS:
+        raise MeasureError(f"{path}: {rows} data rows, at least {MIN_ROWS} needed")
+
+    # Check the required columns
+    for name in required:
+        if name.lower() not in columns:
+            raise MeasureError(f"{path}: no column {name} (columns are {' '.join(names)})")
+    return columns
+
+
+# Pulse figures
+
+def parabola_vertex(x0, y0, x1, y1, x2, y2):
+    left, right = x0 - x1, x2 - x1
+    rise_left, rise_right = y0 - y1, y2 - y1
+    curvature = (left * rise_right - right * rise_left) / (left * right * (right - left))
+    if not curvature < 0:
+        return None
+    slope = (rise_left - curvature * left * left) / left
+    return y1 - slope * slope / (4 * curvature), x1 - slope / (2 * curvature)
+
+
+def pulse_peak(time, volts, t0, polarity):
+    check_samples(time, volts, "time", "volts")
+    check_increasing(time, "time")
+    check_finite([t0], "t0")
+    if polarity not in (1, -1):
+        raise MeasureError(f"polarity must be +1 or -1, not {polarity}")
+
+    # Average the baseline before the charge
+    baseline = [v for t, v in zip(time, volts) if t0 - BASELINE_WINDOW <= t < t0]
+    if len(baseline) < BASELINE_SAMPLES:
+        raise MeasureError(
+            f"{len(baseline)} samples in the baseline window before t0, {BASELINE_SAMPLES} needed"
+        )
+    level = math.fsum(baseline) / len(baseline)
+
+    # Find the greatest sample after the charge
+    start = bisect.bisect_left(time, t0)
+    if start == len(time):
+        raise MeasureError(f"no samples at or after t0 = {t0:g} s")
+    signal = [polarity * (v - level) for v in volts]
+    peak = max(range(start, len(time)), key=signal.__getitem__)
+    if peak in (start, len(time) - 1):
+        return signal[peak], time[peak] - t0
+
+    # Refine the peak by a parabola
+    vertex = parabola_vertex(
+        time[peak - 1], signal[peak - 1], time[peak], signal[peak], time[peak + 1], signal[peak + 1]
+    )
+    if vertex is None:
+        return signal[peak], time[peak] - t0
+    amplitude, peak_time = vertex
+    return amplitude, peak_time - t0
+
+
+def least_squares_line(charges, amplitudes):
+    check_samples(charges, amplitudes, "charges", "amplitudes")
+    if len(charges) < 3:
+        raise MeasureError(f"{len(charges)} points for a line fit, at least 3 needed")
+    if len(set(charges)) == 1:
+        raise MeasureError(f"all charges are equal ({charges[0]:g})")
+
+    mean_charge = math.fsum(charges) / len(charges)
+    mean_amplitude = math.fsum(amplitudes) / len(amplitudes)
+    spread = math.fsum((q - mean_charge) ** 2 for q in charges)
+    covariance = math.fsum(
+        (q - mean_charge) * (a - mean_amplitude) for q, a in zip(charges, amplitudes)
+    )
+    slope = covariance / spread
+    return slope, mean_amplitude - slope * mean_charge
+
+
+def inl_percent(charges, amplitudes):
+    slope, intercept = least_squares_line(charges, amplitudes)
+    deviation = max(abs(a - (slope * q + intercept)) for q, a in zip(charges, amplitudes))
+    top = max(range(len(charges)), key=charges.__getitem__)
+    full_scale = amplitudes[top]
+    if not full_scale > 0:
+        raise MeasureError(
+            f"amplitude {full_scale:g} V at the largest charge {charges[top]:g} is not positive"
+        )
+    return 100 * deviation / full_scale
+
+
+# Noise figures
+
+def integrated_noise(frequency, density, f_low, f_high):
+    check_samples(frequency, density, "frequency", "density")
+    check_increasing(frequency, "frequency")
+    check_finite([f_low, f_high], "band")
+    if not 0 <= f_low < f_high:
+        raise MeasureError(f"band {f_low:g} to {f_high:g} Hz is not a valid band")
+    if min(density) < 0:
+        raise MeasureError(f"noise density {min(density):g} V/sqrt(Hz) is negative")
+    if frequency[0] > f_low * (1 + BAND_TOLERANCE) or frequency[-1] < f_high * (1 - BAND_TOLERANCE):
+        raise MeasureError(
+            f"spectrum from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
+            f"the band {f_low:g} to {f_high:g} Hz"
+        )
+
+    # Integrate the power density over the band
+    low, high = max(f_low, frequency[0]), min(f_high, frequency[-1])
+    power = [d * d for d in density]
+    parts = []
+    for i in range(len(frequency) - 1):
+        f1, f2 = frequency[i], frequency[i + 1]
+        left, right = max(f1, low), min(f2, high)
+        if right <= left:
+            continue
+        step = (power[i + 1] - power[i]) / (f2 - f1)
+        p_left = power[i] + step * (left - f1)
+        p_right = power[i] + step * (right - f1)
+        parts.append((right - left) * (p_left + p_right) / 2)
+    return math.sqrt(math.fsum(parts))
+
+
+def enc_electrons(noise_rms, amplitude_1fc):
+    check_finite([noise_rms, amplitude_1fc], "noise or amplitude")
+    if noise_rms < 0:
+        raise MeasureError(f"rms noise {noise_rms:g} V is negative")
+    if not amplitude_1fc > 0:
+        raise MeasureError(f"1 fC amplitude {amplitude_1fc:g} V is not positive")
+    return noise_rms / (amplitude_1fc / ELECTRONS_PER_FC)
+
+
+# Settling figures
+
+def hold_samples(time, volts, hold):
+    check_samples(time, volts, "time", "volts")
+    check_increasing(time, "time")
+    check_finite([hold], "hold")
+    if not hold > 0:
+        raise MeasureError(f"hold time {hold:g} s is not positive")
+    if time[-1] - time[0] < hold:
+        raise MeasureError(
+            f"record of {time[-1] - time[0]:g} s is shorter than the hold time {hold:g} s"
+        )
+    start = time[-1] - hold
+    return [v for t, v in zip(time, volts) if t >= start]
+
+
+def settled(time, volts, low, high, hold):
+    check_finite([low, high], "window")
+    if low > high:
+        raise MeasureError(f"window {low:g} to {high:g} is empty")
+    return int(all(low <= v <= high for v in hold_samples(time, volts, hold)))
+
+
+def final_value(time, volts, hold):
+    window = hold_samples(time, volts, hold)
+    return math.fsum(window) / len(window)
+
+
+# Spec limits
+
+def read_limits(path):
+    try:
+        with open(path, "rb") as file:
+            document = tomllib.load(file)
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read limits ({error})") from None
+
+    rows = document.get("spec")
+    if not isinstance(rows, list) or not rows:
+        raise MeasureError(f"{path}: no [[spec]] tables")
+    limits = {}
+    for row in rows:
+        name = row.get("name") if isinstance(row, dict) else None
+        if not isinstance(name, str):
+            raise MeasureError(f"{path}: a [[spec]] table has no name")
+        if name in limits:
+            raise MeasureError(f"{path}: spec row {name} is given twice")
+        limits[name] = row
+    return limits
+
+
+def limit(limits, name, key, path):
+    if name not in limits:
+        raise MeasureError(f"{path}: no spec row named {name}")
+    value = limits[name].get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasureError(f"{path}: spec row {name} has no numeric {key}")
+    return float(value)
+
+
+def passes(figures, limits, path):
+    enc_max = limit(limits, "enc", "max", path)
+    gain_min = limit(limits, "gain", "min", path)
+    gain_max = limit(limits, "gain", "max", path)
+    return int(figures["enc_e"] <= enc_max and gain_min <= figures["gain_mv_fc"] <= gain_max)
+
+
+# Benches
+
+def progress(message):
+    print(f"* {message}")
+
+
+def read_pulse(path, t0, polarity):
+    data = read_columns(path, "time", "v(out)")
+    return pulse_peak(data["time"], data["v(out)"], t0, polarity)
+
+
+def measure_pulses(files, charges, t0, polarity):
+    if len(files) != len(charges):
+        raise MeasureError(f"{len(files)} pulse files but {len(charges)} charges")
+    if len(set(charges)) != len(charges):
+        raise MeasureError("a charge is given twice")
+    for needed in (GAIN_CHARGE, AMPLITUDE_CHARGE):
+        if needed not in charges:
+            raise MeasureError(f"no pulse file for {needed:g} fC")
+
+    amplitudes, peak_times = [], []
+    for path, charge in zip(files, charges):
+        amplitude, peak_time = read_pulse(path, t0, polarity)
+        progress(f"{path}: {charge:g} fC peaks at {amplitude * 1e3:.4g} mV after {peak_time * 1e9:.4g} ns")
+        amplitudes.append(amplitude)
+        peak_times.append(peak_time)
+
+    slope, _ = least_squares_line(charges, amplitudes)
+    return {
+        "gain_mv_fc": slope * 1e3,
+        "tpeak_ns": peak_times[charges.index(GAIN_CHARGE)] * 1e9,
+        "inl_pct": inl_percent(charges, amplitudes),
+        "amp20_mv": amplitudes[charges.index(AMPLITUDE_CHARGE)] * 1e3,
+    }
+
+
+def measure_noise(spectrum, pulse, band, t0, polarity):
+    data = read_columns(spectrum, "frequency", "onoise_spectrum")
+    noise_rms = integrated_noise(data["frequency"], data["onoise_spectrum"], *band)
+    progress(f"{spectrum}: {noise_rms * 1e6:.4g} uV rms from {band[0]:g} to {band[1]:g} Hz")
+
+    amplitude, _ = read_pulse(pulse, t0, polarity)
+    progress(f"{pulse}: 1 fC peaks at {amplitude * 1e3:.4g} mV")
+    return {
+        "enc_e": enc_electrons(noise_rms, amplitude),
+        "noise_uv": noise_rms * 1e6,
+        "amp1_mv": amplitude * 1e3,
+    }
+
+
+def short_name(column):
+    name = column.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name.replace(".", "_")
+
+
+def measure_startup(files, windows, hold):
+    figures = {}
+    every_settled = True
+    for path in files:
+        data = read_columns(path, "time", *(name for name, _, _ in windows))
+        for name, low, high in windows:
+            key = f"{Path(path).stem}_{short_name(name)}"
+            if key in figures:
+                raise MeasureError(f"figure {key} would be given twice")
+            volts = data[name.lower()]
+            figures[key] = final_value(data["time"], volts, hold)
+            held = settled(data["time"], volts, low, high, hold)
+            state = "settled" if held else "not settled"
+            progress(f"{path}: {name} ends at {figures[key]:.6g}, window {low:g} to {high:g}, {state}")
+            every_settled = every_settled and held
+    figures["settled"] = int(every_settled)
+    return figures
+
+
+def run_pulse(arguments):
+    return measure_pulses(arguments.files, arguments.charges, arguments.t0, arguments.polarity)
+
+
+def run_noise(arguments):
+    return measure_noise(
+        arguments.spectrum, arguments.pulse, arguments.band, arguments.t0, arguments.polarity
+    )
+
+
+def run_mc(arguments):
+    limits = read_limits(arguments.limits)
+    figures = measure_pulses(arguments.pulse_files, arguments.charges, arguments.t0, arguments.polarity)
+    figures.update(
+        measure_noise(
+            arguments.spectrum, arguments.noise_pulse, arguments.band, arguments.t0, arguments.polarity
+        )
+    )
+    figures["pass"] = passes(figures, limits, arguments.limits)
+    return figures
+
+
+def run_startup(arguments):
+    windows = []
+    for name, low, high in arguments.window:
+        windows.append((name, finite_float(low), finite_float(high)))
+    return measure_startup(arguments.files, windows, arguments.hold)
+
+
+# Command line
+
+class Parser(argparse.ArgumentParser):
+    # Raise instead of exiting with code 2, so that every failure exits with 1.
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def finite_float(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
+    return value
+
+
+def build_parser():
+    parser = Parser(prog="python3 -m kisaro.measure", description="Channel bench measurements.")
+    benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    # Add the pulse and noise options
+    def add_timing(bench):
+        bench.add_argument("--t0", type=finite_float, required=True, help="charge injection time (s)")
+        bench.add_argument("--polarity", type=finite_float, required=True, help="+1 or -1")
+
+    def add_pulses(bench, files_option):
+        bench.add_argument(files_option, nargs="+", required=True, help="pulse files, one per charge")
+        bench.add_argument("--charges", type=finite_float, nargs="+", required=True, help="charges (fC)")
+
+    def add_noise(bench, pulse_option):
+        bench.add_argument("--spectrum", required=True, help="output noise spectrum file")
+        bench.add_argument(pulse_option, required=True, help="1 fC pulse file")
+        bench.add_argument("--band", type=finite_float, nargs=2, required=True, metavar=("LOW", "HIGH"))
+
+    pulse = benches.add_parser("pulse", help="gain, peaking time and INL")
+    add_timing(pulse)
+    add_pulses(pulse, "--files")
+    pulse.set_defaults(run=run_pulse)
+
+    noise = benches.add_parser("noise", help="integrated noise and ENC")
+    add_timing(noise)
+    add_noise(noise, "--pulse")
+    noise.set_defaults(run=run_noise)
+
+    mc = benches.add_parser("mc", help="pulse and noise figures of one sample against limits")
+    add_timing(mc)
+    add_pulses(mc, "--pulse-files")
+    add_noise(mc, "--noise-pulse")
+    mc.add_argument("--limits", required=True, help="TOML file with [[spec]] tables")
+    mc.set_defaults(run=run_mc)
+
+    startup = benches.add_parser("startup", help="final values and settling")
+    startup.add_argument("--hold", type=finite_float, required=True, help="hold time at the end (s)")
+    startup.add_argument(
+        "--window", nargs=3, action="append", required=True, metavar=("NAME", "LOW", "HIGH")
+    )
+    startup.add_argument("--files", nargs="+", required=True)
+    startup.set_defaults(run=run_startup)
+    return parser
+
+
+def format_figure(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value + 0.0:.6g}"
+
+
+def main(argv=None):
+    try:
+        arguments = build_parser().parse_args(argv)
+        figures = arguments.run(arguments)
+    except (MeasureError, argparse.ArgumentTypeError) as error:
+        print(f"kisaro.measure: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {format_figure(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+# Kisaro
+
+Kisaro sizes the input transistor of a charge-sensitive amplifier (CSA) followed by a CR-RC shaper. It applies the quasi-static noise method of "Low Noise Amplifier Design for Ultra-WideBand Radio" and judges the noise by a matched-filter bound against the detector's charge pulse. The sizing method itself is not built yet; this repository holds the first product it is meant for.
+
+That product is `csa_shaper`, one channel for a 2 pF detector at 1.2 V on SKY130. It contains the CSA with its subthreshold MOS feedback, a CR-RC shaper with an active integrator, and its own weak-inversion PTAT bias with a start-up circuit. The schematics are xschem files under `design/sky130/`, the layout is a Magic Tcl script under `layout/sky130/`, and the ngspice testbenches are under `benches/sky130/`. The design and its hand calculations are described in `doc/channel_sky130.rst`.
+
+## Tools you need
+
+| Tool | Used for |
+|---|---|
+| `signoff` | DRC, LVS, extraction and every bench at every corner on the extracted netlist |
+| Magic 8.3, Netgen, KLayout | layout, extraction, DRC and LVS (called by `signoff` and `make layout`) |
+| xschem | schematic netlist |
+| ngspice 45 | simulation |
+| Python 3.11 with `venv` | the `kisaro` package and its tests |
+
+The SKY130 process kit must be installed under `$PDK_ROOT` (default `/opt/pdk`) as `sky130A`. The plan names CACE for the datasheets; it is not used yet, and the benches run in `signoff` only.
+
+## Set-up and use
+
+Two commands do all the set-up on a new machine. The first builds the netlist and the layout and runs the whole sign-off:
+
+    make signoff
+
+The second installs the Python environment in `build/venv` and passes the tests:
+
+    make test
+
+`make netlist` writes the schematic netlist to `build/sky130/csa_shaper.spice`, and `make layout` writes the GDS to `build/sky130/layout/csa_shaper.gds`. While you change the circuit, `signoff sim signoff/csa_shaper_sky130.toml BENCH --corner tt --schematic` runs one bench on the schematic.
+
+## Sign-off
+
+`signoff run signoff/csa_shaper_sky130.toml` checks DRC, LVS and extraction, then runs the `op`, `pulse`, `noise`, `mc` and `startup` benches at every corner on the extracted netlist. Only a last line of `SIGNOFF PASS` means that the channel is signed off. `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, with its reason. The specification's limits are in `signoff/csa_shaper_sky130.limits.toml`, a locked copy that is never edited.
+
+## Changing the circuit
+
+The circuit source is `design/sky130/csa_shaper_cells.spice`. After you change it, regenerate the schematics and symbols with `python3 design/sky130/gen_schematics.py`, and change the device table in `layout/sky130/csa_shaper.tcl` to match. The tests compare the committed schematics with the source, and LVS compares the layout with the schematic.
