@@ -26,7 +26,7 @@ alter @iq[pulse] = [ 0 0.1u 100n 0.1n 0.1n 9.9n 1 ]
 tran 1n 700n
 wrdata q1.dat v(out)
 noise v(out) IQ dec 50 1k 1G
-setplot noise1
+setplot previous
 wrdata spectrum.dat onoise_spectrum
 .endc
 .end

@@ -12,7 +12,7 @@ set wr_vecnames
 
 * integrate over the noise band later, from the spectrum
 noise v(out) IQ dec 50 1k 1G
-setplot noise1
+setplot previous
 wrdata spectrum.dat onoise_spectrum
 setplot const
 

@@ -11,12 +11,18 @@ set wr_vecnames
 
 * ramp in 1 us and hold
 tran 10n 1m 0 200n uic
-wrdata fast.dat v(xdut.xbias.vptat) v(xdut.co) v(xdut.xbias.st)
+let vptat = v(xdut.xbias.vptat)
+let co = v(xdut.co)
+let st = v(xdut.xbias.st)
+wrdata fast.dat vptat co st
 let supply = v(vdd)[length(v(vdd)) - 1]
 
 * ramp in 1 ms and hold
 alter @vdd[pwl] = [ 0 0 1m $&supply ]
 tran 10n 2m 0 1u uic
-wrdata slow.dat v(xdut.xbias.vptat) v(xdut.co) v(xdut.xbias.st)
+let vptat = v(xdut.xbias.vptat)
+let co = v(xdut.co)
+let st = v(xdut.xbias.st)
+wrdata slow.dat vptat co st
 .endc
 .end

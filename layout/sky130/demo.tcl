@@ -1,17 +1,4 @@
-# demo.tcl -- demo block for layout/sky130/lib.tcl.
-# Run from anywhere (HOME is not used):
-#   PDK_ROOT=/opt/pdk magic -dnull -noconsole \
-#     -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sky130/demo.tcl
-# Writes build/layout_sky130/kis_demo.gds, build/layout_sky130/mag/*.mag and
-# build/layout_sky130/kis_demo.ref.spice (the devices as xschem would list
-# them, for LVS).
-#
-# Every device kind the library draws, at its extremes: NMOS and PMOS wide
-# (w=100 nf=10), narrow (w=0.42 nf=1), long (l=20; l=8 with w=0.42), short
-# with many fingers (l=0.15 nf=4), MOS capacitors (d = s), varactors with
-# nf > 1, resistors of 10 and 150 um of both kinds (the long ones drawn as
-# segments), MIMs of 4 x 4 and 27 x 27 um.  Rows of different heights; nets
-# in several rows (spines); ports in out vdd vss.
+# Layout library demo with every device kind the library draws
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]

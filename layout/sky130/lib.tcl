@@ -1,107 +1,4 @@
-# lib.tcl -- Kisaro SKY130 analog layout library for Magic (Tcl, batch mode).
-#
-# A top-level script sources this file and calls kis::build:
-#
-#   source [file join [file dirname [info script]] lib.tcl]
-#   set devices {
-#     {NAME  KIT_DEVICE  {KIT PARAMETERS}  {TERMINAL NET ...}}
-#     {m1  sky130_fd_pr__nfet_01v8_lvt {w 10 l 0.5 nf 4} {d out g in s vss b vss}}
-#   }
-#   set rows  { {m1 c3 r1} {m2 c2} {c1} }   ;# first row at the bottom
-#   set ports {in out vdd vss}              ;# pin order of the top cell
-#   kis::build TOPCELL $devices $rows $ports -gds build/.../TOP.gds \
-#       -magdir build/.../mag
-#
-# Options of kis::build:
-#   -gds FILE      GDS to write (required)
-#   -magdir DIR    also write every cell as .mag there (for extraction)
-#   -wide NETS     nets that get wide (1.2 um) metal4 tracks and spines; nets
-#                  with 4 or more terminals get them anyway
-#   -scratch DIR   scratch folder for the generated cells
-#   -spice FILE    also write the reference netlist of the devices as
-#                  xschem's symbols write it for LVS (their lvs_format)
-#   -drc 0|1       (default 1) run Magic's full DRC on the flattened block
-#                  before writing, and fail (writing nothing) on any error
-#   -resseg UM     (default 25) longest resistor segment; a longer resistor
-#                  is drawn as nx equal segments in series (see below)
-#
-# Parameters are the kit's, in microns, as xschem writes them: for MOS
-# devices and varactors w is the TOTAL width of all nf fingers (the kit's
-# sky130::mos_convert divides it by nf, as "magic::gencell -spice" does).
-# Other generator parameters (e.g. diffcov) are passed through, except the
-# ones the library sets itself (guard, topc, botc, viagt, ...); a resistor
-# may be given nx, its number of segments.
-#
-# Devices (sky130_fd_pr__...): nfet_01v8, nfet_01v8_lvt, pfet_01v8,
-# pfet_01v8_lvt, pfet_01v8_hvt, cap_var_lvt, cap_var_hvt, res_high_po_0p35,
-# _0p69, _1p41, res_xhigh_po_0p35, _0p69, _1p41, cap_mim_m3_1.
-# Terminals (every one must be given a net):
-#   nfet_01v8*, pfet_01v8*      d g s b   (b = the guard ring: p-tap ring for
-#                                          NMOS, n-well tie ring for PMOS)
-#   cap_var_lvt, cap_var_hvt    g nw b    (c0 c1 b also accepted; b = p-tap ring)
-#   res_high_po_*, res_xhigh_po_*  p m b  (1 2 b also accepted; b = p-tap ring)
-#   cap_mim_m3_1                top bot   (c0 c1 also accepted; top = m4 plate)
-# A MOS capacitor is an nfet/pfet with d and s on one net.
-# Every p-tap ring (NMOS, varactor, resistor) taps the one p substrate, so all
-# of them must be on one net; a PMOS ring ties its n-well and must not be on
-# that net.  The library refuses anything else.
-#
-# What the library does:
-#  - each device is drawn by the kit's own generator (magic::gencell
-#    sky130::<device>, guard ring on, metal1 on the ring's top side, MOS gate
-#    contacts on top only) inside a cell <TOP>_<name> of ours; the generated
-#    cell is saved to a scratch folder and its .mag rectangles are read back
-#    to find every terminal;
-#  - the generator does NOT join fingers.  The library joins: gate contacts
-#    with a metal1 bar (a second one at the bottom where the generator
-#    alternates gate contacts, l < 0.26 um); drain columns and source columns
-#    with one metal2 bar each, across the diffusion when the fingers are tall
-#    enough (w/nf of about 1 um or more), else below the device, where the
-#    columns' metal1 is carried down across the guard ring (metal1 over its
-#    local interconnect, which it does not touch);
-#  - a resistor longer than -resseg is drawn as nx equal segments inside one
-#    guard ring, joined in series by metal1 at alternate ends (netgen merges
-#    series resistors: the schematic lists one resistor of the total length);
-#  - a varactor's n-wells are drawn 0.33 um around each finger (generator
-#    parameter sub_surround), so that they cover its poly by 0.15 um (varac.5);
-#  - a MIM's top plate is carried on metal4 past the bottom plate to a metal3
-#    landing 1.5 um from the cap, its bottom plate by a metal3 riser out of
-#    the plate's top edge; other metal3 is kept 1.4 um away (capm.11);
-#  - each terminal gets one via2 "slot"; a vertical metal3 riser goes from it
-#    up to the routing channel above the row; each net has one horizontal
-#    metal4 track per channel, via3 at the crossings only; nets found in
-#    several channels are joined by a vertical metal3 spine left of the rows;
-#  - every port gets a metal3 pad (via3 on its track) or its spine, labelled;
-#  - the top cell is written as .mag (for extraction) and GDS.
-#
-# Limits: m = 1 and ny = 1 (no Y repeat); one MIM per device (nx = ny = 1),
-# 2 to 30 um a side; MOS with nf > 1 and l < 0.26 um (where the generator
-# alternates gate contacts top and bottom) need w/nf of about 1 um or more
-# (the error says how much); resistor lengths must split into equal segments
-# on the 5 nm grid.
-#
-# LVS notes (netgen with the kit's sky130A_setup.tcl; kis::build -spice FILE
-# writes exactly this, as xschem's symbols do in their lvs_format):
-#  - MOS, W = total width and nf = fingers:
-#      XM1 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=4 m=1
-#    Magic extracts nf separate fingers of W/nf; netgen merges parallel
-#    devices (w add), so W=10 nf=4 matches 4 x W=2.5.
-#  - varactor: XC2 g nw b sky130_fd_pr__cap_var_lvt W=<total> L=<l> m=1
-#    (nf fingers are merged the same way).  xschem's plain format adds VM=1,
-#    which the kit's netgen set-up reports as a property error.
-#  - resistor: XR1 p m b sky130_fd_pr__res_xhigh_po_0p35 L=20 mult=1 m=1,
-#    with L the total length, also when drawn as segments (series merged).
-#  - MIM: XC1 top bot sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
-#  - every p-tap guard ring is the p substrate: all NMOS bodies, resistor and
-#    varactor rings are on the same net (the substrate net).
-#
-# Known deck issue: Magic 8.3.629's drc(full) with the installed sky130A tech
-# flags every cap_var_lvt gate as "All taps must be contacted (licon.16)":
-# the kit's own generated varactor alone shows it, and so does a bare
-# varactor drawn by hand; a cap_var_hvt gate is not flagged, and the KLayout
-# deck flags neither.  So a block with cap_var_lvt cannot pass Magic's full
-# rules (nor signoff's drc) whatever is drawn; -drc 1 reports those boxes as
-# a warning and fails on anything else.
+# Analog layout library for Magic
 
 namespace eval kis {
     # Internal units: magscale 1 2, 1 unit = 0.005 um (200 per um).
@@ -263,8 +160,10 @@ proc kis::sort_by_x {comps} {
 # Write cells to their files.  A timestamp of 0 lets Magic stamp a cell
 # afresh, without its "writing out-of-date timestamp" complaint.
 proc kis::write_cells {args} {
-    foreach c $args {cellname timestamp $c 0}
-    writeall force {*}$args
+    foreach c $args {
+        cellname timestamp $c 0
+        writeall force $c
+    }
 }
 
 # Internal units per lambda (sky130A.magicrc: 2).
@@ -299,6 +198,10 @@ proc kis::readmag {file} {
             continue
         }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^string parameters (.*)$} $line -> pv]} {
+            dict set d parameters $pv
+            continue
+        }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
             if {$layer ne "checkpaint"} {
                 dict lappend d $layer [list [expr {$a*$scale}] [expr {$b*$scale}] \
@@ -378,7 +281,7 @@ proc kis::gen_params {name type kind params} {
     variable resseg
     if {[llength $params] % 2} {error "kis: $name: odd parameter list '$params'"}
     set own {guard topc botc viagt viagb viagl viagr glc grc gtc gbc full_metal
-             set_x_to_guard set_y_to_guard snake}
+             set_x_to_guard set_y_to_guard snake sub_surround}
     set p [dict create]
     foreach {k v} $params {
         if {$k in $own} {error "kis: $name: parameter '$k' is set by the library"}
@@ -562,11 +465,12 @@ proc kis::make_device {top name type params conns} {
     if {$ta != 1 || $tb != 0 || $td != 0 || $te != 1} {
         error "kis: $name: unexpected generator orientation"
     }
+    check_drawn $name $kind $gp $gmag
     # Translate all generator rectangles into device-cell coordinates.
     set L [dict create]
     set all {}
     dict for {ly rs} $gmag {
-        if {$ly eq "uses"} continue
+        if {$ly in {uses parameters}} continue
         set out {}
         foreach r $rs {
             lassign $r a b c e
@@ -587,8 +491,8 @@ proc kis::make_device {top name type params conns} {
     if {$kind in {mos var}} {
         set groups [mos_join $name $kind $cls $tn $nf $L $m1comps]
         if {$kind eq "var"} {
+            # only cap_var_lvt gates meet the deck's false licon.16
             set vargates [layer $L varactor]
-            if {$vargates eq ""} {set vargates [layer $L varactorhvt]}
             var_wells $name $L
         }
     } elseif {$kind eq "res"} {
@@ -676,6 +580,38 @@ proc kis::make_device {top name type params conns} {
     }
     write_cells $cell
     return [dict create cell $cell bbox $bb pins $pins gencell $gcell vargates $vargates]
+}
+
+# The generator quietly clamps sizes to its limits (e.g. a pfet_01v8_lvt of
+# l < 0.35 um is drawn 0.35 um long): the drawn sizes must be the ones asked.
+proc kis::check_drawn {name kind gp gmag} {
+    if {![dict exists $gmag parameters]} {
+        error "kis: $name: the generated cell has no parameters"
+    }
+    set drawn [dict get $gmag parameters]
+    set want {}
+    switch $kind {
+        mos - var {
+            set nf [dict get $gp nf]
+            lappend want w [expr {double([dict get $gp w]) / $nf}] l [dict get $gp l] nf $nf
+        }
+        res {
+            lappend want l [dict get $gp l] nx [dict get $gp nx]
+            if {[dict exists $gp w]} {lappend want w [dict get $gp w]}
+        }
+        mim {lappend want w [dict get $gp w] l [dict get $gp l]}
+    }
+    foreach {k v} $want {
+        if {![dict exists $drawn $k]} {error "kis: $name: the generator did not record $k"}
+        set d [dict get $drawn $k]
+        if {abs($d - $v) > 1e-6} {
+            set lims {}
+            foreach lk {wmin wmax lmin lmax} {
+                if {[dict exists $drawn $lk]} {lappend lims "$lk [dict get $drawn $lk]"}
+            }
+            error "kis: $name: asked for $k = $v, the generator drew $d ([join $lims {, }])"
+        }
+    }
 }
 
 # Varactor: check that each n-well covers the poly inside it by 0.15 um
@@ -964,7 +900,7 @@ proc kis::build {top devices rows ports args} {
     variable resseg
 
     set opts [dict create -gds "" -magdir "" -wide {} -scratch $scratch -spice "" \
-                  -drc 1 -resseg $resseg]
+                  -drc 1 -resseg $resseg -labels {} -order {}]
     if {[llength $args] % 2} {error "kis::build: options must come in pairs"}
     foreach {k v} $args {
         if {![dict exists $opts $k]} {error "kis::build: unknown option $k"}
@@ -1088,6 +1024,7 @@ proc kis::build {top devices rows ports args} {
         }
         set nets [lsort -unique [lmap p $pins {lindex $p 0}]]
         if {$ri == $nrows - 1} {set nets [concat $nets $portonly]}
+        set nets [order_nets $nets [dict get $opts -order]]
         set tracks [dict create]
         set yt [expr {$ytop + $ch_margin}]
         foreach net $nets {
@@ -1126,7 +1063,7 @@ proc kis::build {top devices rows ports args} {
     }
     set spines [dict create]
     set k 0
-    foreach net [lsort [dict keys $netchans]] {
+    foreach net [order_nets [lsort [dict keys $netchans]] [dict get $opts -order]] {
         if {[llength [dict get $netchans $net]] > 1} {
             set w [track_width $net $npins $wide]
             set sw [expr {$w >= $wide_w ? 120 : 80}]
@@ -1137,6 +1074,7 @@ proc kis::build {top devices rows ports args} {
 
     # --- risers, tracks, vias at crossings ---
     set portpad [dict create]
+    set trackbox [dict create]
     set ri 0
     foreach r $plan tracks $chan {
         set xr [dict create]
@@ -1165,6 +1103,9 @@ proc kis::build {top devices rows ports args} {
             set x1 [expr {[tcl::mathfunc::min {*}$xl] - 100}]
             set x2 [expr {[tcl::mathfunc::max {*}$xl] + 100}]
             rect m4 $x1 [expr {$yc - $w/2}] $x2 [expr {$yc + $w/2}]
+            if {![dict exists $trackbox $net]} {
+                dict set trackbox $net [list $x1 [expr {$yc - $w/2}] $x2 [expr {$yc + $w/2}]]
+            }
         }
         incr ri
     }
@@ -1201,14 +1142,27 @@ proc kis::build {top devices rows ports args} {
         port make $idx
         incr idx
     }
+    # Label inner nets on their first track, so that benches can probe them
+    foreach net [dict get $opts -labels] {
+        if {$net in $ports} {error "kis: $net is a port, not an inner net to label"}
+        if {![dict exists $trackbox $net]} {error "kis: net $net to label has no track"}
+        lassign [dict get $trackbox $net] x1 y1 x2 y2
+        set xm [expr {($x1 + $x2) / 2}]
+        box values [expr {$xm - 20}]i ${y1}i [expr {$xm + 20}]i ${y2}i
+        label $net c metal4
+    }
     set bb [bbox_union $bb [bbox_of $drawn]]
 
     # --- check, then write (nothing is written for a block that fails) ---
+    load $top
+    set sgds [file join $scratch $top.gds]
+    gds write $sgds
     if {[dict get $opts -drc]} {
-        check_drc $top $vargates
+        check_drc $top $sgds $vargates
     }
     set gds [dict get $opts -gds]
     file mkdir [file dirname $gds]
+    file copy -force $sgds $gds
     set magdir [dict get $opts -magdir]
     if {$magdir ne ""} {
         file mkdir $magdir
@@ -1220,8 +1174,6 @@ proc kis::build {top devices rows ports args} {
         }
         write_cells {*}$cells
     }
-    load $top
-    gds write $gds
     if {[dict get $opts -spice] ne ""} {
         set sp [dict get $opts -spice]
         file mkdir [file dirname $sp]
@@ -1236,6 +1188,15 @@ proc kis::build {top devices rows ports args} {
     return [lmap v $bb {tum $v}]
 }
 
+# Put the nets named in ORDER first, in that order, then the rest sorted.
+# Neighbouring tracks and spines couple, so the order keeps sensitive nets
+# apart with a supply between them.
+proc kis::order_nets {nets order} {
+    set first [lmap n $order {expr {$n in $nets ? $n : [continue]}}]
+    set rest [lsort [lmap n $nets {expr {$n in $first ? [continue] : $n}}]]
+    return [concat $first $rest]
+}
+
 # Does box B lie inside one of the connected groups of RECTS?
 proc kis::inside_any {b rects} {
     lassign $b x1 y1 x2 y2
@@ -1246,43 +1207,76 @@ proc kis::inside_any {b rects} {
     return 0
 }
 
-# Magic's full DRC on a flattened copy of TOP; error on any violation but
-# the deck's known false licon.16 on varactor gates (boxes in VARGATES).
-proc kis::check_drc {top vargates} {
-    set flat ${top}__kisflat
-    load $top
-    select top cell
-    flatten $flat
-    load $flat
-    select top cell
-    drc euclidean on
-    drc style drc(full)
-    drc check
-    drc catchup
+# Magic's full DRC on GDS: a separate Magic reads it, flattens the top cell
+# and runs drc(full), as the sign-off does (flattening in this session would
+# spoil later GDS output: the urpm marker of xhigh_po resistors goes
+# missing).  Errors on any violation but the deck's false licon.16 on
+# cap_var_lvt gates (boxes in VARGATES, internal units).
+proc kis::check_drc {top gds vargates} {
+    variable scratch
+    set tf [tech filename]
+    set rc [file join [file dirname $tf] [file rootname [file tail $tf]].magicrc]
+    set pdkroot [file dirname [file dirname [file dirname [file dirname $tf]]]]
+    set exe [auto_execok magic]
+    if {$exe eq "" || ![file exists $rc]} {
+        error "kis: cannot run Magic's DRC: no magic on PATH or no $rc"
+    }
+    set script [file join $scratch ${top}_drc.tcl]
+    set out [file join $scratch ${top}_drc.txt]
+    set log [file join $scratch ${top}_drc.log]
+    file delete -force $out
+    set f [open $script w]
+    puts $f "crashbackups stop"
+    puts $f "drc off"
+    puts $f [list gds read $gds]
+    puts $f [list load $top]
+    puts $f "select top cell"
+    puts $f [list flatten ${top}__flat]
+    puts $f [list load ${top}__flat]
+    puts $f "select top cell"
+    puts $f "drc euclidean on"
+    puts $f "drc style drc(full)"
+    puts $f "drc check"
+    puts $f "drc catchup"
+    puts $f "units microns"
+    puts $f [list set out $out]
+    puts $f {set f [open $out w]}
+    puts $f {foreach {why boxes} [drc listall why] {foreach b $boxes {puts $f [list $why $b]}}}
+    puts $f {puts $f END}
+    puts $f {close $f}
+    puts $f "quit -noprompt"
+    close $f
+    set had [info exists ::env(PDK_ROOT)]
+    if {$had} {set saved $::env(PDK_ROOT)}
+    set ::env(PDK_ROOT) $pdkroot
+    catch {exec {*}$exe -dnull -noconsole -rcfile $rc $script >& $log}
+    if {$had} {set ::env(PDK_ROOT) $saved} else {unset ::env(PDK_ROOT)}
+    if {![file exists $out]} {error "kis: $top: Magic's DRC run failed (see $log)"}
+    set f [open $out]
+    set lines [split [string trim [read $f]] "\n"]
+    close $f
+    if {[lindex $lines end] ne "END"} {error "kis: $top: Magic's DRC run did not finish (see $log)"}
     set bad {}
     set known 0
-    # microns, so that Magic's messages give their limits in microns
-    units microns
-    set found [drc listall why]
-    units internal
-    foreach {why boxes} $found {
-        foreach b $boxes {
-            set b [lmap v $b {um [string trimright $v um]}]
-            if {[string match "*(licon.16)*" $why] && [inside_any $b $vargates]} {
-                incr known
-                continue
-            }
-            lappend bad "$why at [join [lmap v $b {tum $v}] { }]"
+    foreach line [lrange $lines 0 end-1] {
+        lassign $line why b
+        set b [lmap v $b {um [string trimright $v um]}]
+        if {[string match "*(licon.16)*" $why] && [inside_any $b $vargates]} {
+            incr known
+            continue
         }
+        lappend bad "$why at [join [lmap v $b {tum $v}] { }]"
     }
-    load $top
-    cellname delete $flat
     if {$known} {
-        puts "kis: warning: $known varactor gate(s) flagged by Magic's licon.16 (a known false error of the deck)"
+        puts "kis: warning: $known cap_var_lvt gate(s) flagged by Magic's licon.16 (a known false error of the deck)"
     }
     if {$bad ne ""} {
         set n [llength $bad]
         error "kis: $top: Magic full DRC finds $n error(s):\n  [join [lrange $bad 0 19] "\n  "]"
     }
-    puts "kis: $top: Magic full DRC clean"
+    if {$known} {
+        puts "kis: $top: Magic full DRC clean but for those $known known boxes"
+    } else {
+        puts "kis: $top: Magic full DRC clean"
+    }
 }
