@@ -5,6 +5,10 @@ VSS vss 0 0
 CDET in vss 2p
 CLOAD out vss 1p
 
+* Integrate with gear, because trapezoidal steps of 200 ns during the ramp
+* can throw the output node to a false solution far outside the rails
+.options method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -57,7 +57,7 @@ XD1 vr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1
 XD2 vr vr vss vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=4.3 nf=1
 XD3 vgf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=0.42 nf=1
 XDR vgf vgf vr vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1
-XF1 in vgf out vss sky130_fd_pr__nfet_01v8_lvt L=2 W=0.42 nf=1
+XF1 in vgf out vss sky130_fd_pr__nfet_01v8_lvt L=3 W=0.42 nf=1
 XK1 vdd out in vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1
 .ends
 .subckt shaper vdd vss in out vbn

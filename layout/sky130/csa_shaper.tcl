@@ -61,7 +61,7 @@ set devices {
   {csa_d2   sky130_fd_pr__nfet_01v8_lvt     {w 4.3 l 0.25 nf 1} {d xcsa_vr g xcsa_vr s vss b vss}}
   {csa_d3   sky130_fd_pr__pfet_01v8_lvt     {w 0.42 l 16 nf 1} {d xcsa_vgf g vbp s vdd b vdd}}
   {csa_dr   sky130_fd_pr__nfet_01v8_lvt     {w 4 l 1 nf 1} {d xcsa_vgf g xcsa_vgf s xcsa_vr b vss}}
-  {csa_f1   sky130_fd_pr__nfet_01v8_lvt     {w 0.42 l 2 nf 1} {d in g xcsa_vgf s co b vss}}
+  {csa_f1   sky130_fd_pr__nfet_01v8_lvt     {w 0.42 l 3 nf 1} {d in g xcsa_vgf s co b vss}}
   {csa_k1   sky130_fd_pr__nfet_01v8         {w 0.42 l 1 nf 1} {d vdd g co s in b vss}}
   {sh_cd    sky130_fd_pr__cap_mim_m3_1      {w 16 l 16} {top xsh_nd bot co}}
   {sh_r1    sky130_fd_pr__res_xhigh_po_0p35 {l 19.35} {p xsh_nd m xsh_ny b vss}}
