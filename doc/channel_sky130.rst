@@ -59,3 +59,36 @@ Bias
 The reference is a weak-inversion PTAT loop: XB1 (8 um by 2 um) and XB2 (8 fingers, 64 um by 2 um) at equal currents through the PMOS mirror XB3 and XB4 put the difference of their gate-source voltages, about 68 mV at tt, across five high_po segments of 30 um (XRB1 to XRB5). This gives about 0.44 uA at tt. Every mirror device that copies ``vbn`` has L = 2 um and every one that copies ``vbp`` has L = 4 um. In a first layout with 1 um devices, one of two mismatch samples at 1.08 V lost half of the channel's current and reached 347 electrons, mostly through the threshold mismatch of the small XB1, which moves every NMOS mirror at once. XBN and XBP are MOS capacitors on ``vbn`` and ``vbp``. They filter the reference noise and, during a slow supply ramp, keep ``vbp`` near vdd, so the loop rests at zero current until the start-up circuit acts.
 
 The start-up circuit is XS1 to XS6. Four long PMOS devices in series (XS3 to XS6, gates at vss) pull the node ``st`` up. While the reference carries no current, XS1 pulls ``vbp`` down and starts the loop. Once the loop runs, XS2 (a copy of XB1) pulls ``st`` down to a few millivolts and XS1 turns off.
+
+Operating point at ss_cold
+--------------------------
+
+At ss, -40 C and 1.08 V (schematic operating point), the gate of the NMOS cascode ``vcn`` is at 0.737 V, the gate of the PMOS cascode ``vcp`` at 0.148 V and the load gate ``vbpc`` at 0.332 V. The CSA output sits at 0.536 V. The PMOS cascode XM3 has 0.326 V across it against a saturation voltage of 0.063 V, and the load XM4 has 0.218 V against 0.088 V. A 20 fC pulse raises the CSA output by about 0.17 V there, which leaves XM3 about 0.15 V, still above its saturation voltage, so the top headroom holds at the coldest, lowest supply.
+
+Results
+-------
+
+The table gives the figures of the whole ``signoff run signoff/csa_shaper_sky130.toml`` of 24 December 2026 on the extracted netlist (Magic extraction with capacitance only). The last three columns are the crossings that the project keeps as corners: ``ss_lowpass_cold`` is ss at -40 C and 1.08 V with low passives, ``ff_highpass_hot`` is ff at 85 C and 1.32 V with high passives, and ``ff_hot_lowvdd`` is ff at 85 C and 1.08 V with low passives.
+
+===========================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+Row                          tt      ss_cold  ss_hot  ff_hot  ff_cold  ss lowpass   ff highpass  ff hot
+                                                                       cold         hot          1.08 V
+===========================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+enc (e- rms, at most 350)    249     235      275     267     218      237          263          279
+power (uW, at most 100)      55.0    28.5     49.4    92.8    59.9     40.2         67.9         69.6
+gain (mV/fC, 6 to 12)        8.03    7.24     7.41    8.61    8.61     8.57         7.30         8.49
+peaking (ns, 150 to 250)     194     245      237     154     155      161          235          156
+inl (%, at most 1)           0.19    0.16     0.12    0.24    0.41     0.48         0.18         0.13
+startup (1)                  1       1        1       1       1        1            1            1
+===========================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+
+In the same run, all 40 mismatch samples at tt and 1.08 V met the enc and gain rows (yield 1). Their ENC lay between 239 and 287 electrons and their gain between 7.66 and 8.36 mV/fC. The ``double_cf`` fault lowered the gain to 3.88 mV/fC to 4.65 mV/fC and the ``no_startup`` fault failed the startup row at ss_cold, ss_lowpass_cold and ff_cold. The prediction row is open, because Kisaro's ``predict`` bench is not built yet. The area, a stretch row, is 57800 um2 against 10000 um2, because the router gives every net its own track in every channel.
+
+The startup bench was also run once outside CI at ff, 85 C and 1.08 V on the extracted netlist (``signoff sim signoff/csa_shaper_sky130.toml startup --corner ff_hot --at vdd=1.08``). The reference settled with ``vptat`` at 79.7 mV, the CSA output at 0.403 V and the start-up gate at 4.9 mV after both ramps.
+
+The peaking time is the tightest row. Its spread between ff_hot (154 ns) and ss_cold (245 ns) is a ratio of 1.60, against 1.67 allowed by the row, because the differentiator and the integrator capacitors are MIM capacitors whose corners move with the resistors. The margin is about 2 % at each end.
+
+Simulation notes
+----------------
+
+The startup bench integrates with ``method=gear``. With the default trapezoidal rule and a 200 ns step limit, one run at ff_hot threw the output node to a false solution far below vss, where the gate-current model of the output MOS capacitor held it. The mismatch bench sets ``gminsteps=0``: in one sample, gmin stepping drove the voltage term of an xhigh_po resistor's model out of range, and ngspice reports that as an error, which voids a run.

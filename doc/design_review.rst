@@ -43,7 +43,7 @@ First review
    * - 6
      - Supply and PTAT current raise the power at ff_hot by 44 % to 75 %, depending on the reference.
      - medium
-     - A weak-inversion PTAT reference with high_po and a nominal power near 52 uW.
+     - A weak-inversion PTAT reference with high_po. The power is 55.0 uW at tt and 92.8 uW at ff_hot in the extracted netlist.
      - The power row at ff_hot and ff_cold.
    * - 7
      - The wildcard row ``csa_shaper_sky130:*`` hides a regression of any row already met.
@@ -76,7 +76,7 @@ Second review
    * - 3
      - The ``no_startup`` fault could fail its row only because a reading of the removed device is missing.
      - high
-     - The startup bench reads node voltages only: ``vptat`` (the reference current times the high_po resistor), the CSA output ``co`` and the start-up gate ``st``. None of them belongs to the removed device, so in the fault every value is still printed.
+     - The startup bench reads node voltages only: ``vptat`` (the reference current times the high_po resistor), the CSA output ``co`` and the start-up gate ``st``. None of them belongs to the removed device, so in the fault every value is still printed. In the fault run of ``signoff run`` the reference stays dead at ss_cold, ss_lowpass_cold and ff_cold, where ``vptat`` ends below 5 uV against a window of 40 mV to 120 mV, which fails the row. At the warmer corners the reference starts without the device in this bench, so the fault is caught at the cold corners only.
      - The ``no_startup_sky130`` fault entry.
    * - 4
      - A signed prediction error passes however far Kisaro predicts too low.

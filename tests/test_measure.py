@@ -1,11 +1,11 @@
 """Channel bench measurement tests."""
 
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from measure_cli import run_measure
 
 from kisaro.measure import (
     ELECTRONS_PER_FC,
@@ -22,7 +22,6 @@ from kisaro.measure import (
     settled,
 )
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 
 T0 = 100e-9
@@ -30,7 +29,6 @@ TAU = 40e-9
 BASELINE = 0.9
 GAIN = 1.5e-3
 CHARGES = [0, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20]
-FIGURE_LINE = re.compile(r"[a-z0-9_]+ = \S+")
 
 
 # Helpers
@@ -73,24 +71,6 @@ def log_grid(f_start, f_stop, per_decade):
     decades = math.log10(f_stop / f_start)
     count = round(decades * per_decade)
     return [f_start * 10 ** (decades * i / count) for i in range(count + 1)]
-
-
-def run_measure(*arguments):
-    result = subprocess.run(
-        ["python3", "-m", "kisaro.measure", *map(str, arguments)],
-        cwd=ROOT,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        if line.startswith("*"):
-            continue
-        assert FIGURE_LINE.fullmatch(line), f"stray stdout line: {line!r}"
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result, figures
 
 
 def write_pulse_set(folder, charges, polarity=-1):

@@ -2,16 +2,16 @@
 
 import math
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from measure_cli import run_measure
+
 from kisaro.measure import integrated_noise, pulse_peak, read_columns
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 
 BOLTZMANN = 1.380649e-23
@@ -34,7 +34,6 @@ RAMP = 1e-6
 TAU_SETTLE = 1e-6
 STOP = 10e-6
 
-FIGURE_LINE = re.compile(r"[a-z0-9_]+ = \S+")
 
 
 # Simulation and command line
@@ -55,25 +54,6 @@ def simulate(deck, folder, check=True, **variables):
     if check:
         assert result.returncode == 0, result.stdout + result.stderr
     return result
-
-
-def run_measure(*arguments):
-    result = subprocess.run(
-        ["python3", "-m", "kisaro.measure", *map(str, arguments)],
-        cwd=ROOT,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        if line.startswith("*"):
-            print(line)
-            continue
-        assert FIGURE_LINE.fullmatch(line), f"stray stdout line: {line!r}"
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result, figures
 
 
 # Closed forms

@@ -2,7 +2,7 @@
 
 Kisaro sizes the input transistor of a charge-sensitive amplifier (CSA) followed by a CR-RC shaper. It applies the quasi-static noise method of "Low Noise Amplifier Design for Ultra-WideBand Radio" and judges the noise by a matched-filter bound against the detector's charge pulse. The sizing method itself is not built yet; this repository holds the first product it is meant for.
 
-That product is `csa_shaper`, one channel for a 2 pF detector at 1.2 V on SKY130. It contains the CSA with its subthreshold MOS feedback, a CR-RC shaper with an active integrator, and its own weak-inversion PTAT bias with a start-up circuit. The schematics are xschem files under `design/sky130/`, the layout is a Magic Tcl script under `layout/sky130/`, and the ngspice testbenches are under `benches/sky130/`. The design and its hand calculations are described in `doc/channel_sky130.rst`.
+That product is `csa_shaper`, one channel for a 2 pF detector at 1.2 V on SKY130. It contains the CSA with its subthreshold MOS feedback, a CR-RC shaper with an active integrator, and its own weak-inversion PTAT bias with a start-up circuit. The schematics are xschem files under `design/sky130/`, the layout is a Magic Tcl script under `layout/sky130/`, and the ngspice testbenches are under `benches/sky130/`. The design, its hand calculations and the figures of the last sign-off run are in `doc/channel_sky130.rst`, the layout generator is described in `doc/layout_sky130.rst`, and `doc/design_review.rst` holds the review table with the test or run that covers each case.
 
 ## Tools you need
 
