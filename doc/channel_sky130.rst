@@ -92,3 +92,5 @@ Simulation notes
 ----------------
 
 The startup bench integrates with ``method=gear``. With the default trapezoidal rule and a 200 ns step limit, one run at ff_hot threw the output node to a false solution far below vss, where the gate-current model of the output MOS capacitor held it. The mismatch bench sets ``gminsteps=0``: in one sample, gmin stepping drove the voltage term of an xhigh_po resistor's model out of range, and ngspice reports that as an error, which voids a run.
+
+The operating points, noise summaries and hand comparisons of the schematic in this document were run in ngspice directly, without the HSPICE compatibility mode (``hs a``) that ``signoff`` selects for its own runs. The two modes give slightly different model values: at ff_hot the reference voltage ``vptat`` differs by 3 % between them. The figures in the results table are all from ``signoff``.
