@@ -28,11 +28,11 @@ The gates of both cascodes and of the load are each filtered by an xhigh_po resi
 Input device
 ------------
 
-The input device is sized by hand here. Kisaro's sweep will replace this choice once it is built.
+The input device is sized here from the hand calculation below. Kisaro's sweep will replace this choice once it is built.
 
 The input branch takes about 32 uA of the 55 uW budget. At that current and L = 0.25 um, an nfet_01v8_lvt wider than about 100 um is in weak to moderate inversion, where gm is close to Id/(n Ut) and grows only slowly with width, while its gate capacitance keeps growing. The width is therefore chosen so that the gate capacitance stays well below the 2 pF detector. In a sweep of the device alone at 35 uA (CR-RC of 200 ns, series noise only, not committed), 200 um, 300 um and 400 um gave 162, 166 and 181 electrons, and 300 um was taken because its gate-source voltage at ss and -40 C, 0.56 V, leaves the cascode its headroom. L = 0.25 um is above the kit's minimum of 0.15 um, which keeps the excess drain noise of the shortest devices away.
 
-The operating point of the schematic at tt gives, for the three instances together, Id = 31.6 uA, gm = 0.776 mS (gm/Id = 24.6 per volt) and Cgg = 0.287 pF, with Vgs = 0.465 V below Vth = 0.566 V. With these values the white series noise of a CR-RC shaper is, by hand,
+The operating point of the schematic at tt gives, for the three instances together, Id = 31.6 uA, gm = 0.776 mS (gm/Id = 24.6 per volt) and Cgg = 0.287 pF, with Vgs = 0.465 V below Vth = 0.566 V. With these values the white series noise of a CR-RC shaper is, in closed form,
 
 .. math::
 

@@ -23,7 +23,7 @@ First review
    * - 2
      - The strong-inversion model puts the sizing optimum at the shortest length, where its gm is about three times too high, and a single device above 100 um has no model.
      - high
-     - The input device is sized by hand from its operating point in weak to moderate inversion and drawn as three instances of 100 um. Kisaro's model, validity limits and sweep are not built yet.
+     - The input device is sized from a hand calculation at its operating point in weak to moderate inversion and drawn as three instances of 100 um. Kisaro's model, validity limits and sweep are not built yet.
      - Pending rows ``kisaro:fit:sky130``, ``kisaro:bound``, ``kisaro:sweep``, ``kisaro:sizing:sky130`` and ``csa_shaper_sky130:spec:prediction``.
    * - 3
      - The SG13G2 CSA output sits at 0.15 V to 0.17 V at ff_hot, too low for the input device and its cascode.
