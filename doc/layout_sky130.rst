@@ -1,7 +1,7 @@
 SKY130 layout
 =============
 
-The layout of ``csa_shaper`` is written by ``layout/sky130/csa_shaper.tcl``, which Magic runs in batch from ``make layout``. The script lists every device of the circuit source with its kit parameters and nets, and the rows in which the devices are placed. The library ``layout/sky130/lib.tcl`` does the drawing. The GDS goes to ``build/sky130/layout/csa_shaper.gds`` and the cells, as ``.mag`` files, to ``build/sky130/layout/mag``.
+The layout of ``csa_shaper`` is written by ``layout/sky130/csa_shaper.tcl``, which Magic runs in batch from ``make layout``. The script lists every device of the circuit source with its kit parameters and nets, and the rows in which the devices are placed. The library ``layout/sky130/lib.tcl`` does the drawing. The GDS goes to ``build/sky130/layout/csa_shaper.gds``.
 
 How a block is drawn
 --------------------
@@ -10,7 +10,7 @@ Each device is drawn by the kit's own generator (``magic::gencell``) inside a ce
 
 Every terminal gets a metal3 riser up to the routing channel above its row. Each net has one metal4 track in each channel it uses, with a via3 where a riser meets it. A net found in several channels is joined by a metal3 spine to the left of the rows. The ports ``in``, ``out``, ``vdd`` and ``vss`` are labelled on metal3 in the top cell. The inner nets ``co``, ``xbias_vptat`` and ``xbias_st``, which the startup bench probes, are labelled on their metal4 tracks so that a bench can reach them in a layout fault.
 
-Before it writes anything, the library runs Magic's full DRC on the GDS in a separate Magic process and stops on any error other than the licon.16 marks on cap_var_lvt gates described below.
+The library runs no design-rule check of its own. DRC and LVS are the sign-off's, in `signoff run`.
 
 Device table
 ------------

@@ -104,11 +104,9 @@ set ports {in out vdd vss}
 
 # Keep the CSA input and the integrator input away from their outputs,
 # because coupling there adds to the feedback capacitors
-
 set out [file join $root build sky130 layout]
 kis::build csa_shaper $devices $rows $ports \
     -gds [file join $out csa_shaper.gds] \
-    -magdir [file join $out mag] \
     -scratch [file join $out scratch] \
     -wide {vdd vss} \
     -labels {co xbias_vptat xbias_st} \

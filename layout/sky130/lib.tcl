@@ -19,7 +19,6 @@ namespace eval kis {
     variable resseg 25.0      ;# longest resistor segment (um)
     variable scratch /tmp/kis_layout_scratch
     variable drawn {}         ;# rectangles painted in the current cell
-    variable vargates {}      ;# varactor gate boxes (top cell units)
 }
 
 #----------------------------------------------------------------------
@@ -425,8 +424,7 @@ proc kis::slot_free {x taken} {
 
 #----------------------------------------------------------------------
 # Make one device cell: generator instance + finger joins + via2 slots.
-# Returns dict: cell bbox pins ({net x ybottom} for each riser) gencell
-# vargates (varactor gate boxes).
+# Returns dict: cell bbox pins ({net x ybottom} for each riser) gencell.
 #----------------------------------------------------------------------
 
 proc kis::make_device {top name type params conns} {
@@ -487,12 +485,9 @@ proc kis::make_device {top name type params conns} {
     set m1 [concat [layer $L metal1] [layer $L viali]]
     set m1comps [components $m1]
     set groups {}
-    set vargates {}
     if {$kind in {mos var}} {
         set groups [mos_join $name $kind $cls $tn $nf $L $m1comps]
         if {$kind eq "var"} {
-            # only cap_var_lvt gates meet the deck's false licon.16
-            set vargates [layer $L varactor]
             var_wells $name $L
         }
     } elseif {$kind eq "res"} {
@@ -579,7 +574,7 @@ proc kis::make_device {top name type params conns} {
         set bb [bbox_union $bb [grow [bbox_of [layer $L mimcap]] $mim_keep]]
     }
     write_cells $cell
-    return [dict create cell $cell bbox $bb pins $pins gencell $gcell vargates $vargates]
+    return [dict create cell $cell bbox $bb pins $pins gencell $gcell]
 }
 
 # The generator quietly clamps sizes to its limits (e.g. a pfet_01v8_lvt of
@@ -867,7 +862,7 @@ proc kis::write_spice {file top devs placed ports} {
 #----------------------------------------------------------------------
 # Build the block.
 #   kis::build TOP DEVICES ROWS PORTS -gds FILE ?-magdir DIR? ?-wide NETS?
-#              ?-scratch DIR? ?-spice FILE? ?-drc 0|1? ?-resseg UM?
+#              ?-scratch DIR? ?-spice FILE? ?-resseg UM?
 # Rows are listed bottom to top, devices left to right.  Returns the
 # block's bounding box in microns.
 #----------------------------------------------------------------------
@@ -900,7 +895,7 @@ proc kis::build {top devices rows ports args} {
     variable resseg
 
     set opts [dict create -gds "" -magdir "" -wide {} -scratch $scratch -spice "" \
-                  -drc 1 -resseg $resseg -labels {} -order {}]
+                  -resseg $resseg -labels {} -order {}]
     if {[llength $args] % 2} {error "kis::build: options must come in pairs"}
     foreach {k v} $args {
         if {![dict exists $opts $k]} {error "kis::build: unknown option $k"}
@@ -997,7 +992,6 @@ proc kis::build {top devices rows ports args} {
     set nrows [llength $rows]
     set ri 0
     set bb ""
-    set vargates {}
     foreach row $rows {
         set x 0
         set ytop $y
@@ -1012,10 +1006,6 @@ proc kis::build {top devices rows ports args} {
             foreach p [dict get $di pins] {
                 lassign $p net px py
                 lappend pins [list $net [expr {$px + $tx}] [expr {$py + $ty}]]
-            }
-            foreach g [dict get $di vargates] {
-                lassign $g a b c e
-                lappend vargates [list [expr {$a+$tx}] [expr {$b+$ty}] [expr {$c+$tx}] [expr {$e+$ty}]]
             }
             set dbb [list [expr {$bx1+$tx}] [expr {$by1+$ty}] [expr {$bx2+$tx}] [expr {$by2+$ty}]]
             set bb [bbox_union $bb $dbb]
@@ -1153,16 +1143,11 @@ proc kis::build {top devices rows ports args} {
     }
     set bb [bbox_union $bb [bbox_of $drawn]]
 
-    # --- check, then write (nothing is written for a block that fails) ---
+    # --- write ---
     load $top
-    set sgds [file join $scratch $top.gds]
-    gds write $sgds
-    if {[dict get $opts -drc]} {
-        check_drc $top $sgds $vargates
-    }
     set gds [dict get $opts -gds]
     file mkdir [file dirname $gds]
-    file copy -force $sgds $gds
+    gds write $gds
     set magdir [dict get $opts -magdir]
     if {$magdir ne ""} {
         file mkdir $magdir
@@ -1197,86 +1182,3 @@ proc kis::order_nets {nets order} {
     return [concat $first $rest]
 }
 
-# Does box B lie inside one of the connected groups of RECTS?
-proc kis::inside_any {b rects} {
-    lassign $b x1 y1 x2 y2
-    foreach c [components $rects] {
-        lassign [lindex $c 0] a1 b1 a2 b2
-        if {$x1 >= $a1 && $y1 >= $b1 && $x2 <= $a2 && $y2 <= $b2} {return 1}
-    }
-    return 0
-}
-
-# Magic's full DRC on GDS: a separate Magic reads it, flattens the top cell
-# and runs drc(full), as the sign-off does (flattening in this session would
-# spoil later GDS output: the urpm marker of xhigh_po resistors goes
-# missing).  Errors on any violation but the deck's false licon.16 on
-# cap_var_lvt gates (boxes in VARGATES, internal units).
-proc kis::check_drc {top gds vargates} {
-    variable scratch
-    set tf [tech filename]
-    set rc [file join [file dirname $tf] [file rootname [file tail $tf]].magicrc]
-    set pdkroot [file dirname [file dirname [file dirname [file dirname $tf]]]]
-    set exe [auto_execok magic]
-    if {$exe eq "" || ![file exists $rc]} {
-        error "kis: cannot run Magic's DRC: no magic on PATH or no $rc"
-    }
-    set script [file join $scratch ${top}_drc.tcl]
-    set out [file join $scratch ${top}_drc.txt]
-    set log [file join $scratch ${top}_drc.log]
-    file delete -force $out
-    set f [open $script w]
-    puts $f "crashbackups stop"
-    puts $f "drc off"
-    puts $f [list gds read $gds]
-    puts $f [list load $top]
-    puts $f "select top cell"
-    puts $f [list flatten ${top}__flat]
-    puts $f [list load ${top}__flat]
-    puts $f "select top cell"
-    puts $f "drc euclidean on"
-    puts $f "drc style drc(full)"
-    puts $f "drc check"
-    puts $f "drc catchup"
-    puts $f "units microns"
-    puts $f [list set out $out]
-    puts $f {set f [open $out w]}
-    puts $f {foreach {why boxes} [drc listall why] {foreach b $boxes {puts $f [list $why $b]}}}
-    puts $f {puts $f END}
-    puts $f {close $f}
-    puts $f "quit -noprompt"
-    close $f
-    set had [info exists ::env(PDK_ROOT)]
-    if {$had} {set saved $::env(PDK_ROOT)}
-    set ::env(PDK_ROOT) $pdkroot
-    catch {exec {*}$exe -dnull -noconsole -rcfile $rc $script >& $log}
-    if {$had} {set ::env(PDK_ROOT) $saved} else {unset ::env(PDK_ROOT)}
-    if {![file exists $out]} {error "kis: $top: Magic's DRC run failed (see $log)"}
-    set f [open $out]
-    set lines [split [string trim [read $f]] "\n"]
-    close $f
-    if {[lindex $lines end] ne "END"} {error "kis: $top: Magic's DRC run did not finish (see $log)"}
-    set bad {}
-    set known 0
-    foreach line [lrange $lines 0 end-1] {
-        lassign $line why b
-        set b [lmap v $b {um [string trimright $v um]}]
-        if {[string match "*(licon.16)*" $why] && [inside_any $b $vargates]} {
-            incr known
-            continue
-        }
-        lappend bad "$why at [join [lmap v $b {tum $v}] { }]"
-    }
-    if {$known} {
-        puts "kis: warning: $known cap_var_lvt gate(s) flagged by Magic's licon.16 (a known false error of the deck)"
-    }
-    if {$bad ne ""} {
-        set n [llength $bad]
-        error "kis: $top: Magic full DRC finds $n error(s):\n  [join [lrange $bad 0 19] "\n  "]"
-    }
-    if {$known} {
-        puts "kis: $top: Magic full DRC clean but for those $known known boxes"
-    } else {
-        puts "kis: $top: Magic full DRC clean"
-    }
-}
