@@ -81,7 +81,7 @@ Second review
    * - 4
      - A signed prediction error passes however far Kisaro predicts too low.
      - high
-     - Not built yet. ``enc_error_pct`` must be defined as 100 |predicted - simulated| / simulated, and tested with predictions just past 25 % low and 25 % high.
+     - Not built yet. ``enc_error_pct`` must be defined as 100 times the magnitude of the difference between the predicted and the simulated ENC, over the simulated ENC, and tested with predictions just past 25 % low and 25 % high.
      - Pending row ``csa_shaper_sky130:spec:prediction``.
 
 Review of the first layout
@@ -119,8 +119,8 @@ Review of the first layout
    * - 12
      - The feedback saturates at about 0.5 nA, so detector leakage and high rates push the CSA out of its range.
      - medium
-     - Not addressed yet. The feedback and its leakage and rate benches are planned as a separate change.
-     - None yet.
+     - The DC feedback is a current-limited transconductor of the Krummenacher type: a PMOS pair with a PTAT tail of 2.1 nA at ss_cold, whose slow side returns its current through a held NMOS mirror. It carries leakage of either sign up to the tail current, while its small-signal resistance keeps the CSA's decay at 28 to 42 peaking times. On the extracted netlist the gain moves by at most 0.72 % from -2 nA to +2 nA, the tenth of ten 20 fC charges at 50 kHz lies within 0.80 % of the first, and the ENC rose by 6 e- to 11 e- (336.4 e- at ss_hot). The start-up device XK1 is 16 um long and carries at most 3 pA with 2 nA of leakage.
+     - The ``leakage``, ``feedback`` and ``rate`` benches with the rows ``leakage_gain``, ``feedback_time`` and ``rate`` and their ``[[goal]]`` entries, and the ``low_feedback_limit_sky130`` fault, which fails ``leakage_gain``.
    * - 13
      - The PMOS cascode is close to the triode edge at a crossing.
      - medium

@@ -118,38 +118,151 @@ def parabola_vertex(x0, y0, x1, y1, x2, y2):
     return y1 - slope * slope / (4 * curvature), x1 - slope / (2 * curvature)
 
 
-def pulse_peak(time, volts, t0, polarity):
-    check_samples(time, volts, "time", "volts")
-    check_increasing(time, "time")
-    check_finite([t0], "t0")
+def check_polarity(polarity):
     if polarity not in (1, -1):
         raise MeasureError(f"polarity must be +1 or -1, not {polarity}")
 
-    # Average the baseline before the charge
-    baseline = [v for t, v in zip(time, volts) if t0 - BASELINE_WINDOW <= t < t0]
-    if len(baseline) < BASELINE_SAMPLES:
-        raise MeasureError(
-            f"{len(baseline)} samples in the baseline window before t0, {BASELINE_SAMPLES} needed"
-        )
-    level = math.fsum(baseline) / len(baseline)
 
-    # Find the greatest sample after the charge
-    start = bisect.bisect_left(time, t0)
-    if start == len(time):
-        raise MeasureError(f"no samples at or after t0 = {t0:g} s")
-    signal = [polarity * (v - level) for v in volts]
-    peak = max(range(start, len(time)), key=signal.__getitem__)
-    if peak in (start, len(time) - 1):
-        return signal[peak], time[peak] - t0
+def baseline_level(time, volts, start):
+    window = [v for t, v in zip(time, volts) if start - BASELINE_WINDOW <= t < start]
+    if len(window) < BASELINE_SAMPLES:
+        raise MeasureError(
+            f"{len(window)} samples in the baseline window before {start:g} s, "
+            f"{BASELINE_SAMPLES} needed"
+        )
+    return math.fsum(window) / len(window)
+
+
+def refined_peak(time, signal, first, end):
+    """Greatest of signal[first:end] as (value, time, index), refined unless at an end."""
+    peak = max(range(first, end), key=signal.__getitem__)
+    if peak in (first, end - 1):
+        return signal[peak], time[peak], peak
 
     # Refine the peak by a parabola
     vertex = parabola_vertex(
         time[peak - 1], signal[peak - 1], time[peak], signal[peak], time[peak + 1], signal[peak + 1]
     )
     if vertex is None:
-        return signal[peak], time[peak] - t0
-    amplitude, peak_time = vertex
-    return amplitude, peak_time - t0
+        return signal[peak], time[peak], peak
+    return vertex[0], vertex[1], peak
+
+
+def find_pulse(time, volts, t0, polarity):
+    """Peak of a pulse after t0 as (amplitude, time after t0, index), and the signal."""
+    check_samples(time, volts, "time", "volts")
+    check_increasing(time, "time")
+    check_finite([t0], "t0")
+    check_polarity(polarity)
+
+    # Average the baseline before the charge
+    level = baseline_level(time, volts, t0)
+
+    # Find the greatest sample after the charge
+    start = bisect.bisect_left(time, t0)
+    if start == len(time):
+        raise MeasureError(f"no samples at or after t0 = {t0:g} s")
+    signal = [polarity * (v - level) for v in volts]
+    amplitude, peak_time, index = refined_peak(time, signal, start, len(time))
+    return (amplitude, peak_time - t0, index), signal
+
+
+def pulse_peak(time, volts, t0, polarity):
+    (amplitude, peak_time, _), _ = find_pulse(time, volts, t0, polarity)
+    return amplitude, peak_time
+
+
+def whole_pulse_peak(time, volts, t0, polarity):
+    """pulse_peak that fails unless the record holds a peak with the given polarity."""
+    (amplitude, peak_time, index), signal = find_pulse(time, volts, t0, polarity)
+    start = bisect.bisect_left(time, t0)
+    if index == start:
+        raise MeasureError(
+            f"greatest sample after t0 is the first one, at {time[index]:g} s, so there is no pulse"
+        )
+    if index == len(time) - 1:
+        raise MeasureError(
+            f"greatest sample after t0 is the last one, at {time[index]:g} s, so the pulse "
+            "has not peaked within the record"
+        )
+    swing = -min(signal[start:])
+    if swing > amplitude:
+        raise MeasureError(
+            f"pulse swings {swing:g} V against the polarity but only {amplitude:g} V with it"
+        )
+    return amplitude, peak_time
+
+
+def decay_time(time, volts, t0):
+    """Time from the peak after t0 until the rise above the baseline falls to 1/e of it."""
+    amplitude, peak_time = pulse_peak(time, volts, t0, 1)
+    if not amplitude > 0:
+        raise MeasureError(f"pulse amplitude {amplitude:g} V after t0 is not positive")
+    level = baseline_level(time, volts, t0)
+    target = amplitude / math.e
+    peak_at = t0 + peak_time
+
+    # Interpolate the first crossing of peak/e after the peak
+    after = bisect.bisect_right(time, peak_at)
+    for i in range(after, len(time)):
+        if volts[i] - level > target:
+            continue
+        if i == after:
+            raise MeasureError(
+                f"pulse falls below peak/e at the first sample after its peak ({time[i]:g} s), "
+                "so the record is too coarse"
+            )
+        above, below = volts[i - 1] - level, volts[i] - level
+        crossing = time[i - 1] + (above - target) / (above - below) * (time[i] - time[i - 1])
+        return crossing - peak_at
+    raise MeasureError(
+        f"pulse of {amplitude:g} V never falls to peak/e before the record ends at {time[-1]:g} s"
+    )
+
+
+def pulse_train(time, volts, t0, period, count, polarity):
+    """First and last pulse amplitudes of a train and the baseline shift before the last."""
+    check_samples(time, volts, "time", "volts")
+    check_increasing(time, "time")
+    check_finite([t0, period], "t0 or period")
+    check_polarity(polarity)
+    if not period > 0:
+        raise MeasureError(f"period {period:g} s is not positive")
+    if not period > BASELINE_WINDOW:
+        raise MeasureError(
+            f"period {period:g} s is not longer than the {BASELINE_WINDOW:g} s baseline window"
+        )
+    if count < 2:
+        raise MeasureError(f"a train needs at least 2 pulses, not {count}")
+    last_start = t0 + (count - 1) * period
+    if not last_start < time[-1]:
+        started = math.ceil((time[-1] - t0) / period) if time[-1] > t0 else 0
+        raise MeasureError(
+            f"record ends at {time[-1]:g} s, so only {started} of {count} pulses start within it"
+        )
+    level = baseline_level(time, volts, t0)
+    signal = [polarity * (v - level) for v in volts]
+
+    # Search each pulse up to the next charge, the last one to the end of the record
+    peaks = []
+    for number, start, stop in ((1, t0, t0 + period), (count, last_start, math.inf)):
+        first, end = bisect.bisect_left(time, start), bisect.bisect_left(time, stop)
+        if first == end:
+            raise MeasureError(f"no samples from {start:g} to {stop:g} s for pulse {number}")
+        amplitude, _, index = refined_peak(time, signal, first, end)
+        if index == end - 1:
+            raise MeasureError(
+                f"pulse {number} at {start:g} s still rises at {time[index]:g} s, "
+                "where its window ends"
+            )
+        swing = -min(signal[first:end])
+        if swing > amplitude:
+            raise MeasureError(
+                f"pulse {number} swings {swing:g} V against the polarity "
+                f"but only {amplitude:g} V with it"
+            )
+        peaks.append(amplitude)
+    return peaks[0], peaks[1], polarity * (baseline_level(time, volts, last_start) - level)
 
 
 def least_squares_line(charges, amplitudes):
@@ -179,6 +292,23 @@ def inl_percent(charges, amplitudes):
             f"amplitude {full_scale:g} V at the largest charge {charges[top]:g} is not positive"
         )
     return 100 * deviation / full_scale
+
+
+def gain_error_percent(currents, gains):
+    """Greatest change of the gain against the gain at 0 nA, in percent.
+
+    Only the 0 nA gain must be positive. A zero or negative gain at another current is a
+    channel that has stopped responding, and it counts as an error of 100 % or more.
+    """
+    check_samples(currents, gains, "currents", "gains")
+    if 0 not in currents:
+        raise MeasureError("no pulse file for 0 nA")
+    reference = gains[currents.index(0)]
+    if not reference > 0:
+        raise MeasureError(f"gain {reference + 0.0:g} mV/fC at 0 nA is not positive")
+    if len(currents) < 2:
+        raise MeasureError("no current other than 0 nA")
+    return max(100 * abs(g / reference - 1) for i, g in zip(currents, gains) if i != 0)
 
 
 # Noise figures
@@ -220,6 +350,18 @@ def enc_electrons(noise_rms, amplitude_1fc):
     if not amplitude_1fc > 0:
         raise MeasureError(f"1 fC amplitude {amplitude_1fc:g} V is not positive")
     return noise_rms / (amplitude_1fc / ELECTRONS_PER_FC)
+
+
+def shot_noise_power(frequency, onoise, inoise, current, f_low, f_high):
+    """Output power of the shot noise of a DC input current, through onoise / inoise."""
+    check_samples(frequency, onoise, "frequency", "onoise")
+    check_samples(frequency, inoise, "frequency", "inoise")
+    check_finite([current], "current")
+    if min(inoise) <= 0:
+        raise MeasureError(f"input-referred noise {min(inoise):g} A/sqrt(Hz) is not positive")
+    transfer = [o / i for o, i in zip(onoise, inoise)]
+    gain_power = integrated_noise(frequency, transfer, f_low, f_high) ** 2
+    return 2 * ELEMENTARY_CHARGE * abs(current) * gain_power
 
 
 # Settling figures
@@ -297,6 +439,14 @@ def progress(message):
     print(f"* {message}")
 
 
+def in_file(path, measure, *arguments):
+    """Run a measurement on columns of one file and name the file in its errors."""
+    try:
+        return measure(*arguments)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
 def read_pulse(path, t0, polarity):
     data = read_columns(path, "time", "v(out)")
     return pulse_peak(data["time"], data["v(out)"], t0, polarity)
@@ -367,6 +517,126 @@ def measure_startup(files, windows, hold):
     return figures
 
 
+def current_name(current):
+    if current == 0:
+        return "0"
+    digits = f"{abs(current):g}"
+    if not re.fullmatch(r"\d+(\.\d+)?", digits):
+        raise MeasureError(f"current {current:g} nA cannot name a figure")
+    return ("p" if current > 0 else "m") + digits.replace(".", "_")
+
+
+def measure_leakage(files, currents, charge, t0, polarity, csa_column):
+    """Gain and CSA level at each DC input current, and the worst change of the gain.
+
+    The 0 nA pulse is the reference for every other gain, so it must be a whole pulse. At
+    any other current the current itself may stop the channel, and a flat or reversed output
+    is then the result to report rather than a broken record. Its amplitude is therefore the
+    greatest excursion with the polarity, which is near zero or negative for such an output.
+    """
+    if len(files) != len(currents):
+        raise MeasureError(f"{len(files)} pulse files but {len(currents)} currents")
+    if len(set(currents)) != len(currents):
+        raise MeasureError("a current is given twice")
+    if 0 not in currents:
+        raise MeasureError("no pulse file for 0 nA")
+    if not charge > 0:
+        raise MeasureError(f"charge {charge:g} fC is not positive")
+    names = [current_name(current) for current in currents]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"currents {' '.join(f'{c:g}' for c in currents)} give a figure name twice")
+
+    gains, levels, ends = [], [], []
+    for path, current in zip(files, currents):
+        data = read_columns(path, "time", "v(out)", csa_column)
+        time, volts = data["time"], data["v(out)"]
+        if current == 0:
+            amplitude, reference_time = in_file(path, whole_pulse_peak, time, volts, t0, polarity)
+        else:
+            amplitude, _ = in_file(path, pulse_peak, time, volts, t0, polarity)
+        level = in_file(path, baseline_level, time, data[csa_column.lower()], t0)
+        progress(
+            f"{path}: {current:g} nA peaks at {amplitude * 1e3 + 0.0:.4g} mV, "
+            f"{csa_column} at {level:.4g} V"
+        )
+        gains.append(amplitude / charge * 1e3)
+        levels.append(level)
+        ends.append(time[-1])
+
+    # Reject a record cut off before the 0 nA pulse peaks, since its amplitude would read low
+    for path, end in zip(files, ends):
+        if end < t0 + reference_time:
+            raise MeasureError(
+                f"{path}: record ends at {end:g} s, before the 0 nA pulse peaks at "
+                f"{t0 + reference_time:g} s"
+            )
+
+    figures = {f"gain_{name}na": gain for name, gain in zip(names, gains)}
+    figures.update({f"co_{name}na_v": level for name, level in zip(names, levels)})
+    figures["gain_error_pct"] = gain_error_percent(currents, gains)
+    return figures
+
+
+def measure_decay(path, t0, polarity, csa_column):
+    data = read_columns(path, "time", "v(out)", csa_column)
+    decay = in_file(path, decay_time, data["time"], data[csa_column.lower()], t0)
+    _, peak_time = in_file(path, whole_pulse_peak, data["time"], data["v(out)"], t0, polarity)
+    progress(
+        f"{path}: {csa_column} decays in {decay * 1e6:.4g} us, "
+        f"v(out) peaks after {peak_time * 1e9:.4g} ns"
+    )
+    return {"decay_us": decay * 1e6, "tpeak_ns": peak_time * 1e9, "decay_ratio": decay / peak_time}
+
+
+def measure_shot_noise(spectrum, pulse, band, leak, t0, polarity):
+    data = read_columns(spectrum, "frequency", "onoise_spectrum", "inoise_spectrum")
+    noise_rms = integrated_noise(data["frequency"], data["onoise_spectrum"], *band)
+    shot_power = shot_noise_power(
+        data["frequency"], data["onoise_spectrum"], data["inoise_spectrum"], leak, *band
+    )
+    progress(
+        f"{spectrum}: {noise_rms * 1e6:.4g} uV rms, {math.sqrt(shot_power) * 1e6:.4g} uV rms "
+        f"of shot noise at {leak:g} A"
+    )
+
+    pulse_data = read_columns(pulse, "time", "v(out)")
+    amplitude, _ = in_file(
+        pulse, whole_pulse_peak, pulse_data["time"], pulse_data["v(out)"], t0, polarity
+    )
+    progress(f"{pulse}: 1 fC peaks at {amplitude * 1e3:.4g} mV")
+    return {
+        "enc_1na_e": enc_electrons(math.sqrt(noise_rms**2 + shot_power), amplitude),
+        "shot_e": enc_electrons(math.sqrt(shot_power), amplitude),
+    }
+
+
+def measure_rate(path, t0, period, count, polarity, csa_column):
+    """Pulse amplitudes and baseline shift of a train of equal charges.
+
+    The first pulse is the single-pulse response up to the next charge, by causality, so
+    the last pulse is compared with it.
+    """
+    data = read_columns(path, "time", "v(out)", csa_column)
+    first, last, shift = in_file(
+        path, pulse_train, data["time"], data["v(out)"], t0, period, count, polarity
+    )
+    if not first > 0:
+        raise MeasureError(f"{path}: first pulse amplitude {first + 0.0:g} V is not positive")
+    progress(
+        f"{path}: pulse 1 peaks at {first * 1e3:.4g} mV, pulse {count} at {last * 1e3:.4g} mV "
+        f"with the baseline {shift * 1e3:+.4g} mV off"
+    )
+    tenth = 100 * last / first
+    return {
+        "first_mv": first * 1e3,
+        "last_mv": last * 1e3,
+        "tenth_pct": tenth,
+        "tenth_error_pct": abs(tenth - 100),
+        "shift_mv": shift * 1e3,
+        "co_max_v": max(data[csa_column.lower()]),
+    }
+
+
 def run_pulse(arguments):
     return measure_pulses(arguments.files, arguments.charges, arguments.t0, arguments.polarity)
 
@@ -387,6 +657,31 @@ def run_mc(arguments):
     )
     figures["pass"] = passes(figures, limits, arguments.limits)
     return figures
+
+
+def run_leakage(arguments):
+    return measure_leakage(
+        arguments.files, arguments.currents, arguments.charge, arguments.t0, arguments.polarity,
+        arguments.csa_column,
+    )
+
+
+def run_feedback(arguments):
+    figures = measure_decay(arguments.decay, arguments.t0, arguments.polarity, arguments.csa_column)
+    figures.update(
+        measure_shot_noise(
+            arguments.spectrum, arguments.noise_pulse, arguments.band, arguments.leak, arguments.t0,
+            arguments.polarity,
+        )
+    )
+    return figures
+
+
+def run_rate(arguments):
+    return measure_rate(
+        arguments.file, arguments.t0, arguments.period, arguments.count, arguments.polarity,
+        arguments.csa_column,
+    )
 
 
 def run_startup(arguments):
@@ -412,6 +707,13 @@ def finite_float(text):
     if not math.isfinite(value):
         raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
     return value
+
+
+def whole_number(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
 
 
 def build_parser():
@@ -448,6 +750,34 @@ def build_parser():
     add_noise(mc, "--noise-pulse")
     mc.add_argument("--limits", required=True, help="TOML file with [[spec]] tables")
     mc.set_defaults(run=run_mc)
+
+    leakage = benches.add_parser("leakage", help="gain and CSA level under DC input currents")
+    add_timing(leakage)
+    leakage.add_argument("--charge", type=finite_float, required=True, help="pulse charge (fC)")
+    leakage.add_argument(
+        "--currents", type=finite_float, nargs="+", required=True, help="DC input currents (nA)"
+    )
+    leakage.add_argument("--files", nargs="+", required=True, help="pulse files, one per current")
+    leakage.add_argument("--csa-column", required=True, help="CSA output column")
+    leakage.set_defaults(run=run_leakage)
+
+    feedback = benches.add_parser("feedback", help="CSA decay and ENC under a DC input current")
+    add_timing(feedback)
+    feedback.add_argument("--csa-column", required=True, help="CSA output column")
+    feedback.add_argument("--decay", required=True, help="1 fC pulse file of the CSA decay")
+    feedback.add_argument(
+        "--leak", type=finite_float, required=True, help="DC input current of the noise run (A)"
+    )
+    add_noise(feedback, "--noise-pulse")
+    feedback.set_defaults(run=run_feedback)
+
+    rate = benches.add_parser("rate", help="pile-up and baseline shift in a pulse train")
+    add_timing(rate)
+    rate.add_argument("--period", type=finite_float, required=True, help="charge spacing (s)")
+    rate.add_argument("--count", type=whole_number, required=True, help="charges in the train")
+    rate.add_argument("--file", required=True, help="pulse train file")
+    rate.add_argument("--csa-column", required=True, help="CSA output column")
+    rate.set_defaults(run=run_rate)
 
     startup = benches.add_parser("startup", help="final values and settling")
     startup.add_argument("--hold", type=finite_float, required=True, help="hold time at the end (s)")

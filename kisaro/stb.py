@@ -58,8 +58,19 @@ def subcircuits(lines):
 
 
 def instance_nets(line):
-    """Nets and model of an X or M line, parameters dropped."""
-    words = [word for word in line.split() if "=" not in word]
+    """Nets and model of an X or M line: the words before the first parameter.
+
+    Parameters may hold quoted expressions with spaces (xschem writes
+    ad='int((nf+1)/2) * W/nf * 0.29'), so everything from the first word with
+    an equals sign on is dropped.
+    """
+    words = line.split()
+    for index, word in enumerate(words):
+        if "=" in word:
+            words = words[:index]
+            break
+    if len(words) < 3:
+        raise StbError(f"instance line without nets and a model: {line.strip()}")
     return words[1:-1], words[-1].lower()
 
 

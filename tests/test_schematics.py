@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sky130"
 LAYOUT = ROOT / "layout" / "sky130" / "csa_shaper.tcl"
 CELLS = {"csa_shaper": "in out vdd vss", "bias": "vdd vss vbn vbp",
-         "csa": "vdd vss in out vbn vbp", "shaper": "vdd vss in out vbn"}
+         "csa": "vdd vss in out vbn vbp vfb", "shaper": "vdd vss in out vbn vfb"}
 MODEL_WIDTH_UM = 100.0
 
 

@@ -143,6 +143,24 @@ def test_break_moves_only_the_named_terminal():
                        "probe": "i(v.xdut.vstb_probe)"}
 
 
+
+def test_break_reads_quoted_parameters_with_spaces():
+    # xschem writes expressions with spaces inside quotes after the model
+    text = (".subckt amp a b vss\n"
+            "XO1 a b vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=10 nf=2 "
+            "ad='int((nf+1)/2) * W/nf * 0.29' nrs='0.29 / W' m=1\n"
+            ".ends\n")
+    netlist, moved, _ = break_loop(text, "amp", "b", "nfet", "g", "forward", 1, 0)
+    assert moved == 1
+    assert "XO1 a b_stb vss vss sky130_fd_pr__nfet_01v8_lvt" in netlist
+
+
+def test_instance_without_a_model_fails():
+    text = ".subckt amp a b vss\nXO1 a l=1\n.ends\n"
+    with pytest.raises(StbError, match="without nets and a model"):
+        break_loop(text, "amp", "b", "nfet", "g", "forward", 1, 0)
+
+
 # Figures from the loop gain
 
 def test_least_margin_over_crossings_in_both_orders():

@@ -7,9 +7,9 @@ S {}
 E {}
 T {load bias} 80 -480 0 0 0.4 0.4 {}
 T {cascode bias} 400 -480 0 0 0.4 0.4 {}
-T {feedback replica} 400 -60 0 0 0.4 0.4 {}
+T {feedback tail bias} 400 -60 0 0 0.4 0.4 {}
 T {charge amplifier} 740 -480 0 0 0.4 0.4 {}
-T {feedback} 1040 60 0 0 0.4 0.4 {}
+T {feedback capacitor and start-up} 1040 60 0 0 0.4 0.4 {}
 N 80 -420 40 -420 {lab=vdd}
 N 80 340 40 340 {lab=vss}
 N 80 -60 40 -60 {lab=vbn}
@@ -38,16 +38,6 @@ N 120 100 180 100 {lab=vcnr}
 N 180 100 240 100 {lab=vcnr}
 N 240 160 240 220 {lab=vcn}
 N 240 220 300 220 {lab=vcn}
-N 440 70 440 100 {lab=vr}
-N 440 100 440 190 {lab=vr}
-N 480 220 500 220 {lab=vr}
-N 500 220 500 100 {lab=vr}
-N 440 100 500 100 {lab=vr}
-N 620 70 620 100 {lab=vgf}
-N 620 100 620 130 {lab=vgf}
-N 580 160 560 160 {lab=vgf}
-N 560 160 560 100 {lab=vgf}
-N 560 100 620 100 {lab=vgf}
 N 820 -310 820 -280 {lab=np}
 N 820 -280 820 -250 {lab=np}
 N 820 -190 820 -150 {lab=out}
@@ -69,8 +59,6 @@ N 1010 -150 1010 320 {lab=out}
 N 1010 320 1260 320 {lab=out}
 N 1060 200 1060 140 {lab=in}
 N 1060 260 1060 320 {lab=out}
-N 1180 200 1180 140 {lab=in}
-N 1180 260 1180 320 {lab=out}
 N 1280 230 1260 230 {lab=out}
 N 1260 230 1260 320 {lab=out}
 N 1320 260 1320 290 {lab=in}
@@ -260,74 +248,6 @@ C {devices/lab_pin.sym} 340 250 3 0 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 340 220 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l36 sig_type=std_logic lab=vcnr}
 C {devices/lab_pin.sym} 240 220 3 0 {name=l37 sig_type=std_logic lab=vcn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 40 0 1 {name=D1
-W=4
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 10 1 0 {name=l38 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 40 0 1 {name=l39 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 440 40 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 220 0 1 {name=D2
-W=2
-L=0.25
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 250 3 0 {name=l41 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 220 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 40 0 0 {name=D3
-W=0.42
-L=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 10 1 0 {name=l43 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 40 0 0 {name=l44 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 620 40 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 160 0 0 {name=DR
-W=4
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 190 3 0 {name=l46 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 620 160 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 100 0 0 {name=l48 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 620 100 0 1 {name=l49 sig_type=std_logic lab=vgf}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -340 0 0 {name=M4
 W=45
 L=2
@@ -419,25 +339,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 900 90 3 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 900 60 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 230 0 0 {name=CF model=cap_mim_m3_1 W=7.5 L=7.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 230 0 0 {name=F1
-W=0.42
-L=3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 230 0 0 {name=l65 sig_type=std_logic lab=vgf}
-C {devices/lab_pin.sym} 1180 230 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 230 0 0 {name=K1
 W=0.42
-L=1
+L=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -451,3 +355,221 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 200 1 0 {name=l67 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {devices/ipin.sym} 40 20 0 0 {name=p7 lab=vfb}
+N 80 20 40 20 {lab=vfb}
+C {devices/lab_pin.sym} 80 20 0 1 {name=l101 sig_type=std_logic lab=vfb}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 40 0 1 {name=T7
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 10 1 0 {name=l102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 40 0 0 {name=l103 sig_type=std_logic lab=vdd}
+N 440 70 440 100 {lab=vtp}
+N 480 40 500 40 {lab=vtp}
+N 500 40 500 100 {lab=vtp}
+N 440 100 500 100 {lab=vtp}
+N 500 100 540 100 {lab=vtp}
+C {devices/lab_pin.sym} 540 100 0 1 {name=l104 sig_type=std_logic lab=vtp}
+N 440 100 440 130 {lab=vtp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 160 0 1 {name=T8A
+W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 160 0 1 {name=l105 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 440 160 0 0 {name=l106 sig_type=std_logic lab=vss}
+N 440 190 440 220 {lab=t1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 250 0 1 {name=T8B
+W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 250 0 1 {name=l107 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 440 250 0 0 {name=l108 sig_type=std_logic lab=vss}
+N 440 280 440 310 {lab=t2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 340 0 1 {name=T8C
+W=1
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 340 0 1 {name=l109 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 440 340 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 370 3 0 {name=l111 sig_type=std_logic lab=vss}
+T {feedback transconductor} 1100 400 0 0 0.4 0.4 {}
+N 1010 320 1010 370 {lab=out}
+N 1010 370 1010 600 {lab=out}
+N 1010 600 1080 600 {lab=out}
+N 1010 370 1540 370 {lab=out}
+N 1540 370 1540 600 {lab=out}
+N 1540 600 1500 600 {lab=out}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 470 0 0 {name=T3
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1300 440 1 0 {name=l112 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1260 470 0 0 {name=l113 sig_type=std_logic lab=vtp}
+C {devices/lab_pin.sym} 1300 470 0 1 {name=l114 sig_type=std_logic lab=vdd}
+N 1300 500 1300 530 {lab=fp}
+N 1120 530 1300 530 {lab=fp}
+N 1300 530 1460 530 {lab=fp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=T2B
+W=5
+L=2
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1120 570 1120 530 {lab=fp}
+C {devices/lab_pin.sym} 1120 600 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 630 3 0 {name=l116 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 600 0 0 {name=T1
+W=6
+L=2
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1300 570 1300 530 {lab=fp}
+C {devices/lab_pin.sym} 1260 600 0 0 {name=l117 sig_type=std_logic lab=vfb}
+C {devices/lab_pin.sym} 1300 600 0 1 {name=l118 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 600 0 1 {name=T2A
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1460 570 1460 530 {lab=fp}
+C {devices/lab_pin.sym} 1460 600 0 0 {name=l119 sig_type=std_logic lab=vdd}
+N 1300 630 1300 700 {lab=in}
+N 960 700 1300 700 {lab=in}
+N 960 140 960 700 {lab=in}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 760 0 1 {name=T5
+W=3
+L=10
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1300 730 1300 700 {lab=in}
+C {devices/lab_pin.sym} 1300 790 3 0 {name=l120 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 760 0 0 {name=l121 sig_type=std_logic lab=vss}
+N 1460 630 1460 700 {lab=ng}
+N 1460 700 1460 730 {lab=ng}
+N 1400 700 1460 700 {lab=ng}
+N 1400 700 1400 760 {lab=ng}
+N 1340 760 1400 760 {lab=ng}
+N 1400 760 1420 760 {lab=ng}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 760 0 0 {name=T4
+W=0.5
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 790 3 0 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1460 760 0 1 {name=l123 sig_type=std_logic lab=vss}
+N 1460 700 1540 700 {lab=ng}
+N 1540 700 1540 760 {lab=ng}
+N 1540 760 1620 760 {lab=ng}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 760 0 0 {name=T6
+W=10
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1660 730 1 0 {name=l124 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 790 3 0 {name=l125 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1660 760 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 530 1 0 {name=l200 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 1540 730 0 1 {name=l201 sig_type=std_logic lab=ng}

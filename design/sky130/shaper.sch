@@ -10,8 +10,8 @@ T {shaping amplifier} 360 -460 0 0 0.4 0.4 {}
 T {integrator and output follower} 840 -200 0 0 0.4 0.4 {}
 T {reference} 60 60 0 0 0.4 0.4 {}
 N 80 -420 40 -420 {lab=vdd}
-N 80 380 40 380 {lab=vss}
-N 80 320 40 320 {lab=vbn}
+N 80 500 40 500 {lab=vss}
+N 80 440 40 440 {lab=vbn}
 N 40 -40 90 -40 {lab=in}
 N 150 -40 180 -40 {lab=nd}
 N 240 -40 320 -40 {lab=ny}
@@ -62,16 +62,16 @@ N 120 170 120 190 {lab=vref}
 N 120 190 120 210 {lab=vref}
 N 120 190 200 190 {lab=vref}
 C {devices/iopin.sym} 40 -420 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} 40 380 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} 40 500 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -40 0 0 {name=p3 lab=in}
 C {devices/opin.sym} 1300 30 0 0 {name=p4 lab=out}
-C {devices/ipin.sym} 40 320 0 0 {name=p5 lab=vbn}
+C {devices/ipin.sym} 40 440 0 0 {name=p5 lab=vbn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -40 1 0 {name=CD model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -270 3 0 {name=CL model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 30 0 0 {name=CC model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -420 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 80 380 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 80 320 0 1 {name=l3 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 80 500 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 80 440 0 1 {name=l3 sig_type=std_logic lab=vbn}
 C {sky130_fd_pr/res_high_po_0p69.sym} 210 -40 3 0 {name=R1
 L=158
 model=res_high_po_0p69
@@ -278,13 +278,23 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 120 110 1 0 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 140 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 120 240 0 0 {name=RB
-L=780
+C {sky130_fd_pr/res_high_po_0p35.sym} 120 240 0 0 {name=RB1
+L=350
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 120 270 3 0 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 100 240 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 120 330 0 0 {name=RB2
+L=430
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 120 360 3 0 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 330 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {devices/opin.sym} 200 285 0 0 {name=p6 lab=vfb}
+N 120 270 120 285 {lab=vfb}
+N 120 285 120 300 {lab=vfb}
+N 120 285 200 285 {lab=vfb}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 190 0 0 {name=CR
 W=100
 L=6.5

@@ -38,12 +38,18 @@ set devices {
   {csa_rp   sky130_fd_pr__res_high_po_0p35  {l 100} {p xcsa_vcpr m xcsa_vcp b vss}}
   {csa_cp   sky130_fd_pr__pfet_01v8_lvt     {w 20 l 10 nf 2} {d vdd g xcsa_vcp s vdd b vdd}}
   {csa_cf   sky130_fd_pr__cap_mim_m3_1      {w 7.5 l 7.5} {top in bot co}}
-  {csa_d1   sky130_fd_pr__pfet_01v8_lvt     {w 4 l 4 nf 1} {d xcsa_vr g vbp s vdd b vdd}}
-  {csa_d2   sky130_fd_pr__nfet_01v8_lvt     {w 2 l 0.25 nf 1} {d xcsa_vr g xcsa_vr s vss b vss}}
-  {csa_d3   sky130_fd_pr__pfet_01v8_lvt     {w 0.42 l 16 nf 1} {d xcsa_vgf g vbp s vdd b vdd}}
-  {csa_dr   sky130_fd_pr__nfet_01v8_lvt     {w 4 l 1 nf 1} {d xcsa_vgf g xcsa_vgf s xcsa_vr b vss}}
-  {csa_f1   sky130_fd_pr__nfet_01v8_lvt     {w 0.42 l 3 nf 1} {d in g xcsa_vgf s co b vss}}
-  {csa_k1   sky130_fd_pr__nfet_01v8         {w 0.42 l 1 nf 1} {d vdd g co s in b vss}}
+  {csa_k1   sky130_fd_pr__nfet_01v8         {w 0.42 l 16 nf 1} {d vdd g co s in b vss}}
+  {csa_t1   sky130_fd_pr__pfet_01v8_lvt     {w 6 l 2 nf 6} {d in g vfb s xcsa_fp b vdd}}
+  {csa_t2a  sky130_fd_pr__pfet_01v8_lvt     {w 1 l 2 nf 1} {d xcsa_ng g co s xcsa_fp b vdd}}
+  {csa_t2b  sky130_fd_pr__pfet_01v8_lvt     {w 5 l 2 nf 5} {d vss g co s xcsa_fp b vdd}}
+  {csa_t3   sky130_fd_pr__pfet_01v8_lvt     {w 1 l 8 nf 1} {d xcsa_fp g xcsa_vtp s vdd b vdd}}
+  {csa_t7   sky130_fd_pr__pfet_01v8_lvt     {w 1 l 8 nf 1} {d xcsa_vtp g xcsa_vtp s vdd b vdd}}
+  {csa_t8a  sky130_fd_pr__nfet_01v8_lvt     {w 1 l 16 nf 1} {d xcsa_vtp g vbn s xcsa_t1 b vss}}
+  {csa_t8b  sky130_fd_pr__nfet_01v8_lvt     {w 1 l 16 nf 1} {d xcsa_t1 g vbn s xcsa_t2 b vss}}
+  {csa_t8c  sky130_fd_pr__nfet_01v8_lvt     {w 1 l 16 nf 1} {d xcsa_t2 g vbn s vss b vss}}
+  {csa_t4   sky130_fd_pr__nfet_01v8_lvt     {w 0.5 l 10 nf 1} {d xcsa_ng g xcsa_ng s vss b vss}}
+  {csa_t5   sky130_fd_pr__nfet_01v8_lvt     {w 3 l 10 nf 3} {d in g xcsa_ng s vss b vss}}
+  {csa_t6   sky130_fd_pr__nfet_01v8_lvt     {w 10 l 10 nf 1} {d vss g xcsa_ng s vss b vss}}
   {sh_cd    sky130_fd_pr__cap_mim_m3_1      {w 22 l 22} {top xsh_nd bot co}}
   {sh_r1    sky130_fd_pr__res_high_po_0p69  {l 158} {p xsh_nd m xsh_ny b vss}}
   {sh_r2    sky130_fd_pr__res_high_po_0p35  {l 321} {p xsh_ny m xsh_nl b vss}}
@@ -65,18 +71,19 @@ set devices {
   {sh_fs    sky130_fd_pr__nfet_01v8_lvt     {w 72 l 2 nf 8} {d xsh_n4 g vbn s vss b vss}}
   {sh_r4    sky130_fd_pr__res_high_po_1p41  {l 196} {p xsh_n4 m out b vss}}
   {sh_ra    sky130_fd_pr__res_high_po_0p35  {l 220} {p vdd m xsh_vref b vss}}
-  {sh_rb    sky130_fd_pr__res_high_po_0p35  {l 780} {p xsh_vref m vss b vss}}
+  {sh_rb1   sky130_fd_pr__res_high_po_0p35  {l 350} {p xsh_vref m vfb b vss}}
+  {sh_rb2   sky130_fd_pr__res_high_po_0p35  {l 430} {p vfb m vss b vss}}
   {sh_cr    sky130_fd_pr__nfet_01v8_lvt     {w 100 l 6.5 nf 10} {d vss g xsh_vref s vss b vss}}
 }
 
 # Rows from the bottom: CSA core, CSA bias, shaper amplifier, resistors,
 # reference, MIM capacitors
 set rows {
-  {csa_m1a csa_m1b csa_m2 csa_f1 csa_k1 csa_d2 csa_dr csa_c2 csa_c3 csa_c6 csa_cn}
-  {csa_m4 csa_m3 csa_c5 csa_c1 csa_c4 csa_d1 csa_d3 csa_cp csa_cb}
+  {csa_m1a csa_m1b csa_m2 csa_t5 csa_t4 csa_t6 csa_k1 csa_c2 csa_c3 csa_c6 csa_cn csa_t8a csa_t8b csa_t8c}
+  {csa_m4 csa_m3 csa_t1 csa_t2a csa_t2b csa_t3 csa_t7 csa_c5 csa_c1 csa_c4 csa_cp csa_cb}
   {sh_o1 sh_o2 sh_o5a sh_o5b sh_o7a sh_o7b sh_o3 sh_o4 sh_o6 sh_f sh_fs sh_c3 sh_cr}
   {csa_rl csa_rf csa_rn csa_rp sh_r1 sh_r2 sh_r3 sh_r4 sh_rz}
-  {sh_ra sh_rb bias_rb bias_b1 bias_b2 bias_b3 bias_b4 bias_bn bias_bp bias_s1 bias_s2 bias_s3 bias_s4 bias_s5 bias_s6}
+  {sh_ra sh_rb1 sh_rb2 bias_rb bias_b1 bias_b2 bias_b3 bias_b4 bias_bn bias_bp bias_s1 bias_s2 bias_s3 bias_s4 bias_s5 bias_s6}
   {csa_cf sh_cd sh_cl sh_cc}
 }
 set ports {in out vdd vss}

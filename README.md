@@ -2,7 +2,7 @@
 
 Kisaro sizes the input transistor of a charge-sensitive amplifier (CSA) followed by a CR-RC shaper. It applies the quasi-static noise method of "Low Noise Amplifier Design for Ultra-WideBand Radio" and judges the noise by a matched-filter bound against the detector's charge pulse. The sizing method itself is not built yet; this repository holds the first product it is meant for.
 
-That product is `csa_shaper`, one channel for a 2 pF detector at 1.2 V on SKY130. It contains the CSA with its subthreshold MOS feedback, a shaper with one CR differentiator and two RC integrating poles around a two-stage amplifier, and its own weak-inversion PTAT bias with a start-up circuit. Every resistor is the kit's high_po, whose ngspice model carries thermal noise and a temperature coefficient. The schematics, drawn in xschem under `design/sky130/`, are the circuit source; the layout is a Magic Tcl script under `layout/sky130/`, and the ngspice testbenches are under `benches/sky130/`. The design, its hand calculations and the figures of the last sign-off run are in `doc/channel_sky130.rst`, the layout generator is described in `doc/layout_sky130.rst`, and `doc/design_review.rst` holds the review table with the test or run that covers each case.
+That product is `csa_shaper`, one channel for a 2 pF detector at 1.2 V on SKY130. It contains the CSA with a current-limited transconductor as its DC feedback, which carries detector leakage of either sign, a shaper with one CR differentiator and two RC integrating poles around a two-stage amplifier, and its own weak-inversion PTAT bias with a start-up circuit. Every resistor is the kit's high_po, whose ngspice model carries thermal noise and a temperature coefficient. The schematics, drawn in xschem under `design/sky130/`, are the circuit source; the layout is a Magic Tcl script under `layout/sky130/`, and the ngspice testbenches are under `benches/sky130/`. The design, its hand calculations and the figures of the last sign-off run are in `doc/channel_sky130.rst`, the layout generator is described in `doc/layout_sky130.rst`, and `doc/design_review.rst` holds the review table with the test or run that covers each case.
 
 ## Tools you need
 
@@ -30,7 +30,7 @@ The second installs the Python environment in `build/venv` and passes the tests:
 
 ## Sign-off
 
-`signoff run signoff/csa_shaper_sky130.toml` checks DRC, LVS and extraction, then runs the `op`, `pulse`, `noise`, `mc`, `startup` and `stb` benches at every corner on the extracted netlist. The `stb` bench is a command, `python3 -m kisaro.stb`, that breaks the shaper amplifier's loop at the gates of its input pair and gives the phase margin by voltage and current injection. Only a last line of `SIGNOFF PASS` means that the channel is signed off. `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, with its reason. The specification's limits are in `signoff/csa_shaper_sky130.limits.toml`, a locked copy that is never edited.
+`signoff run signoff/csa_shaper_sky130.toml` checks DRC, LVS and extraction, then runs the `op`, `pulse`, `noise`, `mc`, `startup`, `stb`, `leakage`, `feedback` and `rate` benches at every corner on the extracted netlist. The last three put a DC current of -2 nA to +2 nA on the input, measure the CSA's decay time and the ENC with 1 nA of leakage, and send ten 20 fC charges at 50 kHz; the specification names neither leakage nor rate, so their rows are the project's own. The `stb` bench is a command, `python3 -m kisaro.stb`, that breaks the shaper amplifier's loop at the gates of its input pair and gives the phase margin by voltage and current injection. Only a last line of `SIGNOFF PASS` means that the channel is signed off. `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, with its reason. The specification's limits are in `signoff/csa_shaper_sky130.limits.toml`, a locked copy that is never edited.
 
 ## Changing the circuit
 
