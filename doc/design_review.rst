@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the project's first design review, the second review of the plan and the review of the first SKY130 layout. Each row gives the failing case, its severity, what the design does about it, and the test, run or pending row that covers it. Figures of the SKY130 channel come from the whole ``signoff run`` of CI unless a row says otherwise.
+This table follows the project's first design review, the second review of the plan and the review of the first SKY130 layout. Each row gives the failing case, its severity, what the design does about it, and the test, run or pending row that checks it. Figures of the SKY130 channel come from the whole ``signoff run`` of CI unless a row says otherwise.
 
 First review
 ------------
@@ -14,7 +14,7 @@ First review
      - Failing case
      - Severity
      - Fix, or reason for none
-     - Covered by
+     - Test, run or pending row
    * - 1
      - A pfet_01v8 load, mirror or reference cannot carry its current at ss, -40 C and 1.08 V, where its threshold is near 1.0 V.
      - high
@@ -62,7 +62,7 @@ Second review
      - Failing case
      - Severity
      - Fix, or reason for none
-     - Covered by
+     - Test, run or pending row
    * - 1
      - The crossings of the ranges are run with the ``op`` bench only, which measures power alone, so gain, peaking time, INL and ENC are never judged there.
      - high
@@ -95,7 +95,7 @@ Review of the first layout
      - Failing case
      - Severity
      - Fix, or reason for none
-     - Covered by
+     - Test, run or pending row
    * - 8
      - The kit's xhigh_po is noiseless and drift-free in ngspice, because its body is a resistor whose value depends on its own voltage. The channel passed its sign-off only through that.
      - high
