@@ -67,7 +67,7 @@ The row ``phase_margin`` of the configuration holds at least 50 degrees at every
 Noise
 -----
 
-The table gives each device's share of the output noise power at tt on the extracted netlist, over 1 kHz to 1 GHz. It was taken from an ngspice noise analysis with the per-device summary, with the ``noise`` bench's source and load, run by ``signoff sim`` on the extracted netlist of the sign-off run that the results table quotes; that deck is not in the repository. The segments of each resistor are added together.
+The table gives each device's share of the output noise power at tt on the extracted netlist, over 1 kHz to 1 GHz. It was taken from an ngspice noise analysis with the per-device summary, with the ``noise`` bench's source and load, run by ``signoff sim`` on the extracted netlist of this layout, written by the sign-off run of 24 December 2026 that the results table quotes; that deck is not in the repository. The segments of each resistor are added together.
 
 ==========================================  ======
 Device                                      Share
@@ -164,7 +164,7 @@ ENC, 1 nA (e-)                 271.5   231.9    337.0   306.2   210.9    226.3  
 shot noise of 1 nA (e-)        35.4    37.7     39.4    32.9    31.4     31.7         39.2         33.5
 =============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
 
-The baseline shift is negative, away from the signal: each pulse's CSA output decays with the feedback's time constant, and the differentiator turns that slow tail into a small undershoot that the next pulses sit on. The shot noise of 1 nA through this shaper is 35 e- at tt rather than the 48 e- of an ideal CR-RC of 200 ns, because the shaper has two integrating poles. Added in quadrature to 270.6 e- it would give 272.9 e-; the ENC at +1 nA is 271.5 e-, because at that operating point XT5 carries more of the tail and XT1 less, and the kit's model gives XT5 less noise there (a schematic noise summary at tt put XT5 at 4.6 % of the output noise power without leakage and 3.2 % with +1 nA). The ``low_feedback_limit`` fault draws the diode XT7 36 times wider, which lowers the tail, the feedback's current limit, to about 0.2 nA at tt; the channel then saturates at plus or minus 2 nA. After a charge of 200 fC of either sign, ten times the range, the CSA output was back at its level 380 us later at every corner (schematic transients of a scratch deck through ``signoff sim --schematic``); a charge of the signal's sign drains at no more than the tail current, 2.1 nA at ss_cold, so 200 fC needs at least 93 us there, and the output was still at 1.0 V 100 us after the charge.
+The baseline shift is negative, away from the signal: each pulse's CSA output decays with the feedback's time constant, and the differentiator turns that slow tail into a small undershoot that the next pulses sit on. The shot noise of 1 nA through this shaper is 35 e- at tt rather than the 48 e- of an ideal CR-RC of 200 ns, because the shaper has two integrating poles. Added in quadrature to 270.6 e- it would give 272.9 e-; the ENC at +1 nA is 271.5 e-, because at that operating point XT5 carries more of the tail and XT1 less, and the kit's model gives XT5 less noise there (a schematic noise summary at tt, from a scratch deck through ``signoff sim --schematic``, put XT5 at 4.6 % of the output noise power without leakage and 3.2 % with +1 nA). The ``low_feedback_limit`` fault draws the diode XT7 36 times wider, which lowers the tail, the feedback's current limit, to about 0.2 nA at tt; the channel then saturates at plus or minus 2 nA. After a charge of 200 fC of either sign, ten times the range, the CSA output was back at its level 380 us later at every corner (schematic transients of a scratch deck through ``signoff sim --schematic``); a charge of the signal's sign drains at no more than the tail current, 2.1 nA at ss_cold, so 200 fC needs at least 93 us there, and the output was still at 1.0 V 100 us after the charge.
 
 The measurements of these benches are compared with closed forms on ideal circuits in ``tests/test_measure_leakage.py``: the gain, decay time and peaking time of an ideal CSA with an ideal CR-RC shaper, the shot noise of 1 nA through that shaper, and the pulse amplitudes and baseline shift of a ten-pulse train, from the partial fractions of the CR-RC response to the CSA's decaying step.
 

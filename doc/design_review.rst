@@ -119,7 +119,7 @@ Review of the first layout
    * - 12
      - The feedback saturates at about 0.5 nA, so detector leakage and high rates push the CSA out of its range.
      - medium
-     - The DC feedback is a current-limited transconductor of the Krummenacher type: a PMOS pair with a PTAT tail of 2.1 nA at ss_cold, whose slow side returns its current through a held NMOS mirror. It carries leakage of either sign up to the tail current, while its small-signal resistance keeps the CSA's decay at 28 to 42 peaking times. On the extracted netlist the gain moves by at most 0.72 % from -2 nA to +2 nA, the tenth of ten 20 fC charges at 50 kHz lies within 0.80 % of the first, and the ENC rose by 6 e- to 11 e- (336.4 e- at ss_hot). The start-up device XK1 is 16 um long and carries at most 3 pA with 2 nA of leakage.
+     - The DC feedback is a current-limited transconductor of the Krummenacher type: a PMOS pair with a PTAT tail of 2.1 nA at ss_cold, whose slow side returns its current through a held NMOS mirror. It carries leakage of either sign up to the tail current, while its small-signal resistance keeps the CSA's decay at 28 to 42 peaking times. On the extracted netlist the gain moves by at most 0.72 % from -2 nA to +2 nA, the tenth of ten 20 fC charges at 50 kHz lies within 0.80 % of the first, and the ENC rose by 6 e- to 11 e- (336.4 e- at ss_hot). The start-up device XK1 is 16 um long and carries at most 3 pA with 2 nA of leakage (schematic run of a scratch deck, recorded in the channel document).
      - The ``leakage``, ``feedback`` and ``rate`` benches with the rows ``leakage_gain``, ``feedback_time`` and ``rate`` and their ``[[goal]]`` entries, and the ``low_feedback_limit_sky130`` fault, which fails ``leakage_gain``.
    * - 13
      - The PMOS cascode is close to the triode edge at a crossing.

@@ -148,6 +148,15 @@ def refined_peak(time, signal, first, end):
     return vertex[0], vertex[1], peak
 
 
+def check_swing(signal, first, end, amplitude, what):
+    """Fail when signal[first:end] swings further against the polarity than with it."""
+    swing = -min(signal[first:end])
+    if swing > amplitude:
+        raise MeasureError(
+            f"{what} swings {swing:g} V against the polarity but only {amplitude:g} V with it"
+        )
+
+
 def find_pulse(time, volts, t0, polarity):
     """Peak of a pulse after t0 as (amplitude, time after t0, index), and the signal."""
     check_samples(time, volts, "time", "volts")
@@ -185,11 +194,7 @@ def whole_pulse_peak(time, volts, t0, polarity):
             f"greatest sample after t0 is the last one, at {time[index]:g} s, so the pulse "
             "has not peaked within the record"
         )
-    swing = -min(signal[start:])
-    if swing > amplitude:
-        raise MeasureError(
-            f"pulse swings {swing:g} V against the polarity but only {amplitude:g} V with it"
-        )
+    check_swing(signal, start, len(time), amplitude, "pulse")
     return amplitude, peak_time
 
 
@@ -255,12 +260,7 @@ def pulse_train(time, volts, t0, period, count, polarity):
                 f"pulse {number} at {start:g} s still rises at {time[index]:g} s, "
                 "where its window ends"
             )
-        swing = -min(signal[first:end])
-        if swing > amplitude:
-            raise MeasureError(
-                f"pulse {number} swings {swing:g} V against the polarity "
-                f"but only {amplitude:g} V with it"
-            )
+        check_swing(signal, first, end, amplitude, f"pulse {number}")
         peaks.append(amplitude)
     return peaks[0], peaks[1], polarity * (baseline_level(time, volts, last_start) - level)
 

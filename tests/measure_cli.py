@@ -1,6 +1,9 @@
-"""Command-line runs of the measurement module for the tests."""
+"""ngspice runs, command-line runs of the measurement module and a quadrature, for the tests."""
 
+import math
+import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -25,3 +28,34 @@ def run_measure(*arguments):
         name, value = line.split(" = ")
         figures[name] = float(value)
     return result, figures
+
+
+def simulate(deck, folder, check=True, **variables):
+    """Run a deck in batch mode with one thread in folder, with -D for each variable."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    defines = [f"-D{name}={value}" for name, value in {"outdir": folder, **variables}.items()]
+    print(f"* ngspice {deck.name} {' '.join(defines[1:])}")
+    result = subprocess.run(
+        ["ngspice", "-b", *defines, str(deck)],
+        cwd=folder,
+        env={**os.environ, "OMP_NUM_THREADS": "1"},
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    if check:
+        assert result.returncode == 0, result.stdout + result.stderr
+    return result
+
+
+def log_simpson(function, f_low, f_high, intervals):
+    """Simpson's rule over the logarithm of frequency, for an integral over f."""
+    start, stop = math.log(f_low), math.log(f_high)
+    step = (stop - start) / intervals
+    total = 0.0
+    for i in range(intervals + 1):
+        weight = 1 if i in (0, intervals) else 4 if i % 2 else 2
+        frequency = math.exp(start + i * step)
+        total += weight * function(frequency) * frequency
+    return total * step / 3

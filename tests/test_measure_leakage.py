@@ -1,14 +1,11 @@
 """Leakage, feedback and rate bench measurement tests."""
 
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from measure_cli import run_measure
+from measure_cli import log_simpson, run_measure, simulate
 
 from kisaro.measure import (
     BASELINE_WINDOW,
@@ -50,24 +47,7 @@ FEEDBACK_FIGURES = ["decay_us", "tpeak_ns", "decay_ratio", "enc_1na_e", "shot_e"
 RATE_FIGURES = ["first_mv", "last_mv", "tenth_pct", "tenth_error_pct", "shift_mv", "co_max_v"]
 
 
-# Simulation and files
-
-def simulate(deck, folder, **variables):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    defines = [f"-D{name}={value}" for name, value in {"outdir": folder, **variables}.items()]
-    print(f"* ngspice {deck.name} {' '.join(defines[1:])}")
-    result = subprocess.run(
-        ["ngspice", "-b", *defines, str(deck)],
-        cwd=folder,
-        env={**os.environ, "OMP_NUM_THREADS": "1"},
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder
-
+# Files
 
 def copy_record(source, target, change):
     lines = Path(source).read_text().splitlines()
@@ -197,31 +177,22 @@ def noise_gain(frequency, tau_f):
     return abs(1 / (C_F * (s + 1 / tau_f)) * s * TAU / (1 + s * TAU) ** 2) ** 2
 
 
-def log_simpson(function, f_low, f_high, intervals):
-    start, stop = math.log(f_low), math.log(f_high)
-    step = (stop - start) / intervals
-    total = 0.0
-    for i in range(intervals + 1):
-        weight = 1 if i in (0, intervals) else 4 if i % 2 else 2
-        frequency = math.exp(start + i * step)
-        total += weight * function(frequency) * frequency
-    return total * step / 3
-
 
 # Simulations
 
 @pytest.fixture(scope="module")
 def leakage_runs(tmp_path_factory):
-    return simulate(CASES / "leakage" / "ideal_leakage.spice", tmp_path_factory.mktemp("leakage"))
+    folder = tmp_path_factory.mktemp("leakage")
+    simulate(CASES / "leakage" / "ideal_leakage.spice", folder)
+    return folder
 
 
 @pytest.fixture(scope="module")
 def trains(tmp_path_factory):
     runs = {}
     for r_f in TRAIN_R_F:
-        folder = simulate(
-            CASES / "rate" / "ideal_rate.spice", tmp_path_factory.mktemp("rate"), rf=f"{r_f:g}"
-        )
+        folder = tmp_path_factory.mktemp("rate")
+        simulate(CASES / "rate" / "ideal_rate.spice", folder, rf=f"{r_f:g}")
         runs[r_f] = folder / "train.dat"
     return runs
 

@@ -1,14 +1,11 @@
 """Bench measurements against hand calculations."""
 
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from measure_cli import run_measure
+from measure_cli import log_simpson, run_measure, simulate
 
 from kisaro.measure import integrated_noise, pulse_peak, read_columns
 
@@ -33,27 +30,6 @@ SUPPLY = 1.8
 RAMP = 1e-6
 TAU_SETTLE = 1e-6
 STOP = 10e-6
-
-
-
-# Simulation and command line
-
-def simulate(deck, folder, check=True, **variables):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    defines = [f"-D{name}={value}" for name, value in {"outdir": folder, **variables}.items()]
-    print(f"* ngspice {deck.name} {' '.join(defines[1:])}")
-    result = subprocess.run(
-        ["ngspice", "-b", *defines, str(deck)],
-        cwd=folder,
-        env={**os.environ, "OMP_NUM_THREADS": "1"},
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
-    if check:
-        assert result.returncode == 0, result.stdout + result.stderr
-    return result
 
 
 # Closed forms
@@ -102,16 +78,6 @@ def crrc_noise_gain(frequency):
     s = 2j * math.pi * frequency
     return abs(1 / (s * C_IN) * s * TAU / (1 + s * TAU) ** 2) ** 2
 
-
-def log_simpson(function, f_low, f_high, intervals):
-    start, stop = math.log(f_low), math.log(f_high)
-    step = (stop - start) / intervals
-    total = 0.0
-    for i in range(intervals + 1):
-        weight = 1 if i in (0, intervals) else 4 if i % 2 else 2
-        frequency = math.exp(start + i * step)
-        total += weight * function(frequency) * frequency
-    return total * step / 3
 
 
 def settle_error(time):
