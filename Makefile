@@ -16,19 +16,23 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	touch $@
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all netlist views layout signoff test clean
 all: netlist layout
 
 netlist: netlist-sky130
 
+views: views-sky130
+
 layout: $(SKY130_GDS)
 
-$(SKY130_GDS): layout/sky130/csa_shaper.tcl layout/sky130/lib.tcl
+$(SKY130_GDS): $(SKY130_NETLIST) layout/sky130/csa_shaper.tcl layout/sky130/lib.tcl \
+		layout/sky130/netlist.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(SKY130_MAGICRC) layout/sky130/csa_shaper.tcl < /dev/null
 	@test -s $@ || { echo "layout: magic wrote no $@" >&2; exit 1; }
 
 signoff: $(VENV)/installed netlist layout
+	$(MAKE) --no-print-directory views-sky130 SKY130_VIEWS_DIR=build/sky130/views
 	PATH=$(abspath $(VENV))/bin:$$PATH \
 		signoff run signoff/csa_shaper_sky130.toml
 

@@ -15,10 +15,22 @@ vss      supply     ground and substrate
 
 The circuit source is the set of xschem schematics in ``design/sky130/``: the top level ``csa_shaper.sch`` and the cells ``bias``, ``csa`` and ``shaper``. Every device is a kit device, and every resistor is the kit's high_po. The xhigh_po resistor is not used, because ngspice simulates it without thermal noise and without its temperature coefficient (see the resistor model check below).
 
+The figures in this document are the sheets themselves, drawn by ``make views`` with xschem into ``doc/views/sky130/``. The top level joins the three cells.
+
+.. figure:: views/sky130/csa_shaper.svg
+   :width: 100%
+
+   Top level ``csa_shaper.sch``: bias, CSA and shaper.
+
 Charge-sensitive amplifier
 --------------------------
 
 The CSA is a single cascoded common-source stage. The input device is an nfet_01v8_lvt of W = 120 um and L = 0.25 um, drawn as two instances of 60 um with 6 fingers each (XM1A, XM1B). At tt it carries 32.4 uA, with gm/Id = 23.6 per volt, in weak to moderate inversion.
+
+.. figure:: views/sky130/csa.svg
+   :width: 100%
+
+   CSA cell ``csa.sch``: the cascode and gate-filter biases on the left, the charge amplifier in the middle, the feedback capacitor with the start-up device XK1 and the feedback transconductor on the right.
 
 Most of that current does not come through the PMOS load. The resistor XRL (high_po, 0.69 um wide, 70 um long, about 34 kOhm) feeds 29.3 uA from vdd straight into the cascode node ``nd``, and the cascoded load XM3 over XM4 carries only 3.1 uA. A current source made of a resistor with the voltage V across it has the noise 4kT I/V, while a MOS current source in weak inversion has about 2qI. With 0.9 V across XRL, the resistor is about 17 times quieter for the same current, so the load's noise falls with its current. The price is that the input current follows the supply: at tt it is 28.7 uA at 1.08 V against 32.4 uA at 1.2 V (schematic operating points by ``signoff sim --schematic``), which is why the ENC is highest at the two hot 1.08 V corners.
 
@@ -34,6 +46,11 @@ Shaper
 ------
 
 The peaking time of an RC shaper moves with its resistors and capacitors. In operating-point and AC runs of single kit devices with the model set of each of the eight corners of the configuration (ngspice, outside CI), a 1.41 um wide high_po segment moves from 0.822 (ss_lowpass_cold) to 1.186 (ff_highpass_hot) of its tt value, the MIM capacitor from 0.873 to 1.136, and an NMOS capacitor biased near 0.9 V by less than 1 %. The product of high_po and MIM spans 1.875, more than the 250/150 = 1.667 that the peaking row allows, so at most one time constant may use a MIM capacitor. Only the differentiator's capacitor, which floats, is MIM. The integrating poles use an NMOS capacitor at a node biased at 0.84 V to 1.03 V and the fixed 1 pF load.
+
+.. figure:: views/sky130/shaper.svg
+   :width: 100%
+
+   Shaper cell ``shaper.sch``: differentiator, shaping amplifier, integrator and output follower, with the reference divider below.
 
 The signal path is as follows.
 
@@ -95,6 +112,11 @@ Bias
 ----
 
 The reference is a weak-inversion PTAT loop: XB1 (8 um by 2 um) and XB2 (8 fingers, 64 um by 2 um) at equal currents through the PMOS mirror XB3 and XB4 put the difference of their gate-source voltages, about 68 mV at tt, across XRB, a high_po resistor of 0.35 um by 150 um. This gives about 0.44 uA at tt. XBN and XBP are MOS capacitors on ``vbn`` and ``vbp``. The start-up circuit is XS1 to XS6: four long PMOS devices in series pull ``st`` up, XS1 then pulls ``vbp`` down and starts the loop, and once the loop runs, XS2 pulls ``st`` down and XS1 turns off.
+
+.. figure:: views/sky130/bias.svg
+   :width: 100%
+
+   Bias cell ``bias.sch``: PTAT reference, decoupling capacitors and start-up.
 
 Operating point and headroom
 ----------------------------

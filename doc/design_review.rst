@@ -23,7 +23,7 @@ First review
    * - 2
      - The strong-inversion model puts the sizing optimum at the shortest length, where its gm is about three times too high, and a single device above 100 um has no model.
      - high
-     - The input device is sized from a hand calculation at its operating point in weak to moderate inversion and drawn as three instances of 100 um. Kisaro's model, validity limits and sweep are not built yet.
+     - The input device is sized from a hand calculation at its operating point in weak to moderate inversion and drawn as two instances of 60 um (120 um in all). Kisaro's model, validity limits and sweep are not built yet.
      - Pending rows ``kisaro:fit:sky130``, ``kisaro:bound``, ``kisaro:sweep``, ``kisaro:sizing:sky130`` and ``csa_shaper_sky130:spec:prediction``.
    * - 3
      - The SG13G2 CSA output sits at 0.15 V to 0.17 V at ff_hot, too low for the input device and its cascode.
@@ -104,17 +104,17 @@ Review of the first layout
    * - 9
      - No nominal peaking time fits the window when both the differentiator and the integrator use MIM capacitors.
      - high
-     - Only the differentiator's capacitor is MIM. The first integrating pole uses an NMOS capacitor biased at 0.84 V to 1.03 V, and a source follower separates it from the second pole, high_po into the 1 pF load. The resistor lengths are set from the extracted netlist; the peaking time spans 157.0 ns to 238.4 ns over the eight corners.
+     - Only the differentiator's capacitor is MIM. The first integrating pole uses an NMOS capacitor biased at 0.84 V to 1.03 V, and a source follower separates it from the second pole, high_po into the 1 pF load. The resistor lengths are set from the extracted netlist; the peaking time spans 158.4 ns to 240.7 ns over the eight corners.
      - The peaking row at the five locked corners and the three crossing corners in ``signoff run``.
    * - 10
      - The shaper resistors' real noise takes the ENC margin.
      - medium
-     - The differentiator is 1 pF of MIM with 158 um of 0.69 um high_po, and most of the input current comes through a resistor, which is quieter than the PMOS load. The ENC is at most 325.6 e-, which meets the 350 e- row. It misses the 300 e- aimed at for margin at ss_hot (325.6 e-) and ff_hot_lowvdd (322.7 e-).
+     - The differentiator is 1 pF of MIM with 158 um of 0.69 um high_po, and most of the input current comes through a resistor, which is quieter than the PMOS load. The ENC is at most 336.4 e- (ss_hot), which meets the 350 e- row. It misses the 300 e- aimed at for margin at the four 85 C corners: ss_hot (336.4 e-), ff_hot_lowvdd (329.1 e-), ff_highpass_hot (309.7 e-) and ff_hot (305.0 e-).
      - The enc row at every corner; the per-device noise shares at tt in the channel document.
    * - 11
      - The shaper amplifier has too little phase margin, and nothing would catch a loss.
      - medium
-     - The amplifier is compensated by a 9 um by 9 um MIM capacitor with a nulling resistor, and a lead capacitor across the gain resistor cancels the pole at the virtual ground. The margin is 52.5 to 65.3 degrees over the eight corners on the extracted netlist.
+     - The amplifier is compensated by a 9 um by 9 um MIM capacitor with a nulling resistor, and a lead capacitor across the gain resistor cancels the pole at the virtual ground. The margin is 52.1 to 64.9 degrees over the eight corners on the extracted netlist.
      - The ``stb`` bench and the ``phase_margin`` row with its ``[[goal]]``, both at least 50 degrees, and the ``half_cc_sky130`` fault, which fails the row.
    * - 12
      - The feedback saturates at about 0.5 nA, so detector leakage and high rates push the CSA out of its range.
@@ -126,4 +126,8 @@ Review of the first layout
      - medium
      - XM3 and XM4 carry only about 3 uA, and the diode XC4 sets the drain voltage of XM4 so that XM3 keeps 116 mV above its saturation voltage during 20 fC at ss_lowpass_cold.
      - A schematic transient at ss_lowpass_cold, recorded in the channel document; the inl row at that corner in ``signoff run``.
-
+   * - 14
+     - The layout script repeats every device of the circuit source in its own table, so a change of the circuit reaches the layout only through an LVS failure.
+     - low
+     - The layout script reads every device's model, size and nets from the schematic netlist and keeps only the placement. ``make layout`` stops and names a device of the netlist without a place, a placed device that the netlist lacks, and a garbled netlist line.
+     - ``tests/test_layout_netlist.py``, which runs Magic on the layout script with an added, a removed and a cut device, and the reader on a small two-cell netlist with sixteen kinds of garbled line; LVS in ``signoff run``.

@@ -1,7 +1,21 @@
 SKY130 layout
 =============
 
-The layout of ``csa_shaper`` is written by ``layout/sky130/csa_shaper.tcl``, which Magic runs in batch from ``make layout``. The script lists every device of the circuit source with its kit parameters and nets, and the rows in which the devices are placed. The library ``layout/sky130/lib.tcl`` does the drawing. The GDS goes to ``build/sky130/layout/csa_shaper.gds``.
+The layout of ``csa_shaper`` is written by ``layout/sky130/csa_shaper.tcl``, which Magic runs in batch from ``make layout``. The script reads every device with its model, size and nets from the schematic netlist ``build/sky130/csa_shaper.spice`` that ``make netlist`` writes, and it holds only the placement: the rows, the order of the devices in each row, the order of the nets in the channels and the inner nets to label. The library ``layout/sky130/lib.tcl`` does the drawing. The GDS goes to ``build/sky130/layout/csa_shaper.gds``.
+
+Devices from the netlist
+------------------------
+
+``layout/sky130/netlist.tcl`` reads the netlist and flattens it below ``csa_shaper``. A device takes the name of its path with the leading X of each instance removed, in lower case, so XT5 in XCSA becomes ``csa_t5``. An inner net of a cell takes the instance's name in front, so ``nd`` in XCSA becomes ``xcsa_nd``, while a net on a cell's port takes the name of the net it is joined to. The terminals are read in the order of the kit's xschem symbols (``d g s b`` for MOS devices, ``m p b`` for high_po resistors, ``c0 c1`` for the MIM capacitor).
+
+``make layout`` stops before anything is drawn, with the file and line or the device's name, when
+
+- a line is not a subcircuit, an instance or a comment, a quote is left open, or a word after the first parameter is not a parameter,
+- a model is not one that the library draws, or an instance has the wrong number of nodes,
+- a size is missing or not a positive number, or ``m``, ``mult`` or ``MF`` is not 1,
+- a device of the netlist has no place in the rows, a placed device is not in the netlist, or a net named in the script is not in the netlist.
+
+The script deletes the old GDS before it starts, and it leaves Magic with exit status 1 on any error, so that a failed run never leaves a stale GDS behind.
 
 How a block is drawn
 --------------------
@@ -25,7 +39,7 @@ cap_mim_m3_1                       top bot      top is the metal4 plate
 cap_var_lvt, cap_var_hvt           g nw b       see the note on licon.16 below
 =================================  ===========  ==========================================
 
-MOS widths are the total over all fingers, as in the schematic. Every p-tap ring taps the one substrate, so all of them must be on the same net, and a PMOS ring must not be on that net. The library refuses a size that the generator would change, ``m`` or ``ny`` other than 1, and a multi-finger device shorter than 0.26 um with fingers narrower than about 1 um.
+MOS widths are the total over all fingers, as in the schematic netlist. Every p-tap ring taps the one substrate, so all of them must be on the same net, and a PMOS ring must not be on that net. The library refuses a size that the generator would change, ``m`` or ``ny`` other than 1, and a multi-finger device shorter than 0.26 um with fingers narrower than about 1 um.
 
 LVS
 ---

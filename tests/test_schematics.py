@@ -55,3 +55,13 @@ def test_schematics_are_wired():
         wires = [line for line in schematic.read_text().splitlines() if line.startswith("N ")]
         print(f"{schematic.name}: {len(wires)} wires")
         assert len(wires) >= 20, schematic.name
+
+
+def test_labels_join_only_bias_and_supply_nets():
+    shared = {"vdd", "vss", "vbn", "vbp", "vbpc", "vcn", "vcp", "vtp", "vfb", "vref"}
+    for schematic in DESIGN.glob("*.sch"):
+        names = re.findall(r"^C \{devices/lab_pin\.sym\} .* lab=([^ }]+)", schematic.read_text(), re.M)
+        repeated = {name for name in names if names.count(name) > 1}
+        print(f"{schematic.name}: labels used more than once: {sorted(repeated)}")
+        assert repeated <= shared, schematic.name
+

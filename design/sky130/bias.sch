@@ -253,3 +253,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 60 3 0 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 -200 0 0 {name=l19 sig_type=std_logic lab=s3}
+C {devices/lab_pin.sym} 1120 -120 0 0 {name=l20 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 1120 -40 0 0 {name=l21 sig_type=std_logic lab=s1}

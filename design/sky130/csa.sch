@@ -5,10 +5,13 @@ K {}
 V {}
 S {}
 E {}
-T {load bias} 80 -480 0 0 0.4 0.4 {}
-T {cascode bias} 400 -480 0 0 0.4 0.4 {}
+T {load bias and gate filter} 80 -480 0 0 0.4 0.4 {}
+T {PMOS cascode bias and gate filter} 400 -480 0 0 0.4 0.4 {}
 T {feedback tail bias} 400 -60 0 0 0.4 0.4 {}
-T {charge amplifier} 740 -480 0 0 0.4 0.4 {}
+T {NMOS cascode bias and gate filter} 80 -100 0 0 0.4 0.4 {}
+T {charge amplifier} 740 -520 0 0 0.4 0.4 {}
+T {load M4 and RL, cascodes M3 and M2,
+input device M1A and M1B} 740 -490 0 0 0.3 0.3 {}
 T {feedback capacitor and start-up} 1040 60 0 0 0.4 0.4 {}
 N 80 -420 40 -420 {lab=vdd}
 N 80 340 40 340 {lab=vss}
@@ -397,7 +400,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 480 160 0 1 {name=l105 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 440 160 0 0 {name=l106 sig_type=std_logic lab=vss}
-N 440 190 440 220 {lab=t1}
+N 440 190 440 220 {lab=ts1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 250 0 1 {name=T8B
 W=1
 L=16
@@ -414,7 +417,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 480 250 0 1 {name=l107 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 440 250 0 0 {name=l108 sig_type=std_logic lab=vss}
-N 440 280 440 310 {lab=t2}
+N 440 280 440 310 {lab=ts2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 340 0 1 {name=T8C
 W=1
 L=16
@@ -573,3 +576,5 @@ C {devices/lab_pin.sym} 1660 790 3 0 {name=l125 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1660 760 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 530 1 0 {name=l200 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1540 730 0 1 {name=l201 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 440 205 0 0 {name=l202 sig_type=std_logic lab=ts1}
+C {devices/lab_pin.sym} 440 295 0 0 {name=l203 sig_type=std_logic lab=ts2}

@@ -1,4 +1,4 @@
-# Schematic netlist for sky130
+# Schematic netlist and views for sky130
 
 PDK_ROOT ?= /opt/pdk
 XSCHEM ?= xschem
@@ -25,3 +25,20 @@ $(SKY130_NETLIST): $(wildcard $(SKY130_SCHEMATICS)/*.sch $(SKY130_SCHEMATICS)/*.
 	@if ! grep -q '^\.subckt csa_shaper ' $@ 2>/dev/null || grep -q 'IS MISSING' $@; then \
 		echo "netlist-sky130: xschem did not write a complete $@" >&2; rm -f $@; exit 1; fi
 	@echo "netlist-sky130: wrote $@"
+
+# Views of the sheets for the documents
+SKY130_VIEWS_DIR ?= doc/views/sky130
+SKY130_VIEWS := $(patsubst $(SKY130_SCHEMATICS)/%.sch,$(SKY130_VIEWS_DIR)/%.svg,\
+	$(wildcard $(SKY130_SCHEMATICS)/*.sch))
+
+.PHONY: views-sky130
+views-sky130: $(SKY130_VIEWS)
+
+$(SKY130_VIEWS_DIR)/%.svg: $(SKY130_SCHEMATICS)/%.sch $(SKY130_SCHEMATICS)/views.tcl \
+		$(wildcard $(SKY130_SCHEMATICS)/*.sym)
+	@mkdir -p $(HOME)/.xschem $(@D)
+	@rm -f $@
+	$(XSCHEM) --rcfile $(SKY130_XSCHEM_KIT)/xschemrc \
+		--tcl '$(SKY130_XSCHEM_TCL); set dark_colorscheme 0; set view_file $(abspath $@); set view_source $<' \
+		-q -x --command 'source $(abspath $(SKY130_SCHEMATICS)/views.tcl)' $< < /dev/null
+	@grep -q '</svg>' $@ 2>/dev/null || { echo "views-sky130: xschem did not write $@" >&2; rm -f $@; exit 1; }

@@ -10,7 +10,7 @@ That product is `csa_shaper`, one channel for a 2 pF detector at 1.2 V on SKY130
 |---|---|
 | `signoff` | DRC, LVS, extraction and every bench at every corner on the extracted netlist |
 | Magic 8.3, Netgen, KLayout | layout, extraction, DRC and LVS (called by `signoff` and `make layout`) |
-| xschem | schematic netlist |
+| xschem | schematic netlist and views |
 | ngspice 45 | simulation |
 | Python 3.11 with `venv` | the `kisaro` package and its tests |
 
@@ -26,7 +26,7 @@ The second installs the Python environment in `build/venv` and passes the tests:
 
     make test
 
-`make netlist` writes the schematic netlist to `build/sky130/csa_shaper.spice`, and `make layout` writes the GDS to `build/sky130/layout/csa_shaper.gds`. While you change the circuit, `signoff sim signoff/csa_shaper_sky130.toml BENCH --corner tt --schematic` runs one bench on the schematic.
+`make netlist` writes the schematic netlist to `build/sky130/csa_shaper.spice`, `make layout` writes the GDS to `build/sky130/layout/csa_shaper.gds`, and `make views` writes an SVG of each schematic to `doc/views/sky130/`. While you change the circuit, `signoff sim signoff/csa_shaper_sky130.toml BENCH --corner tt --schematic` runs one bench on the schematic.
 
 ## Sign-off
 
@@ -34,4 +34,6 @@ The second installs the Python environment in `build/venv` and passes the tests:
 
 ## Changing the circuit
 
-The circuit source is the set of xschem schematics in `design/sky130/` (`csa_shaper.sch` and the cells `bias`, `csa` and `shaper`). After you change a device, change its entry in the device table of `layout/sky130/csa_shaper.tcl` to match, because LVS in the sign-off compares the layout with the schematic netlist. `make test` also runs `python3 -m kisaro.resistors` on the schematic netlist, which rejects any resistor model whose ngspice noise or temperature drift is missing.
+The circuit source is the set of xschem schematics in `design/sky130/` (`csa_shaper.sch` and the cells `bias`, `csa` and `shaper`). `make layout` reads every device's model, size and nets from the schematic netlist, so a changed size or connection reaches the layout without further edits. Only the placement is kept in `layout/sky130/csa_shaper.tcl`: when you add, remove or rename a device, put its name (the cell's instance and the device's, such as `csa_t5` for XT5 in XCSA) into a row of that script. `make layout` stops and names every device of the netlist that has no place and every placed device that the netlist lacks.
+
+After you change a sheet, run `make views` to redraw its SVG under `doc/views/sky130/`, which the channel document shows, and commit it. `make signoff` draws the views again under `build/sky130/views/`, and the sign-off's rebuilt check fails while a committed view differs from the one just drawn. After a change of the sheets or of the rows in the layout script, `python3 tests/faults/regenerate.py` writes the fault patches again. `make test` also runs `python3 -m kisaro.resistors` on the schematic netlist, which rejects any resistor model whose ngspice noise or temperature drift is missing.
