@@ -130,4 +130,4 @@ Review of the first layout
      - The layout script repeats every device of the circuit source in its own table, so a change of the circuit reaches the layout only through an LVS failure.
      - low
      - The layout script reads every device's model, size and nets from the schematic netlist and keeps only the placement. ``make layout`` stops and names a device of the netlist without a place, a placed device that the netlist lacks, and a garbled netlist line.
-     - ``tests/test_layout_netlist.py``, which runs Magic on the layout script with an added, a removed and a cut device, and the reader on a small two-cell netlist with sixteen kinds of garbled line; LVS in ``signoff run``.
+     - ``tests/test_layout_netlist.py``, which runs Magic on the layout script with an added, a removed and a cut device and with a renamed net of the script's channel order, and the reader on a small two-cell netlist with sixteen kinds of garbled line; LVS in ``signoff run``.

@@ -13,7 +13,7 @@ Devices from the netlist
 - a line is not a subcircuit, an instance or a comment, a quote is left open, or a word after the first parameter is not a parameter,
 - a model is not one that the library draws, or an instance has the wrong number of nodes,
 - a size is missing or not a positive number, or ``m``, ``mult`` or ``MF`` is not 1,
-- a device of the netlist has no place in the rows, a placed device is not in the netlist, or a net named in the script is not in the netlist.
+- a device of the netlist has no place in the rows, a placed device is not in the netlist, or a net of the script's channel order or labels is on no device.
 
 The script deletes the old GDS before it starts, and it leaves Magic with exit status 1 on any error, so that a failed run never leaves a stale GDS behind.
 

@@ -1,4 +1,4 @@
-"""ngspice runs, command-line runs of the measurement module and a quadrature, for the tests."""
+"""ngspice runs, command-line runs of the measurement module, a quadrature and constants, for the tests."""
 
 import math
 import os
@@ -9,6 +9,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE_LINE = re.compile(r"[a-z0-9_]+ = \S+")
+
+# Constants of the hand calculations; ngspice simulates at 27 C by default
+BOLTZMANN = 1.380649e-23
+ELEMENTARY_CHARGE = 1.602176634e-19
+TEMPERATURE = 300.15
 
 
 def run_measure(*arguments):

@@ -101,29 +101,6 @@ def test_a_missing_netlist_or_cell_stops(tmp_path):
     assert "has no subcircuit top" in read(empty)
 
 
-def placement(rows, nets=""):
-    return run_tcl(f"""
-        lassign [kis::read_netlist {{{CASES / 'two_cells.spice'}}} top] ports devices
-        kis::check_placement $devices {{{rows}}} {{{nets}}}
-        puts PLACED""")
-
-
-def test_placement_that_matches_the_netlist_passes():
-    result = placement("{a_m1 a_m2} {a_c1 r1}", "a n xa_mid vdd")
-    assert result.returncode == 0 and "PLACED" in result.stdout
-
-
-@pytest.mark.parametrize("rows, nets, message", [
-    ("{a_m1 a_m2} {a_c1}", "", "no place in the rows for r1"),
-    ("{a_m1} {a_c1 r1}", "", "no place in the rows for a_m2"),
-    ("{a_m1 a_m2 a_m3} {a_c1 r1}", "", "placed but not in the netlist: a_m3"),
-    ("{a_m1 a_m2} {a_c1 r1}", "xa_mod", "not in the netlist: xa_mod"),
-])
-def test_placement_that_misses_the_netlist_stops(rows, nets, message):
-    result = placement(rows, nets)
-    assert result.returncode == 1 and message in result.stdout
-
-
 def script_rows():
     text = (LAYOUT / "csa_shaper.tcl").read_text()
     block = re.search(r"^set rows \{\n(.*?)^\}", text, re.S | re.M).group(1)
@@ -131,17 +108,12 @@ def script_rows():
 
 
 def test_the_channel_netlist_is_placed_whole(netlist):
-    result = run_tcl(f"""
-        lassign [kis::read_netlist {{{netlist}}} csa_shaper] ports devices
-        kis::check_placement $devices {{{script_rows()}}} {{}}
-        foreach cell {{bias csa sh}} {{
-            puts "$cell [llength [lsearch -all -glob [lmap d $devices {{lindex $d 0}}] ${{cell}}_*]]"
-        }}
-        puts "PORTS $ports" """)
-    assert result.returncode == 0
-    counts = dict(line.split() for line in result.stdout.splitlines() if not line.startswith("PORTS"))
-    assert counts == {"bias": "13", "csa": "31", "sh": "24"}
-    assert "PORTS in out vdd vss" in result.stdout
+    devices = read(netlist, top="csa_shaper")
+    assert isinstance(devices, dict), devices
+    placed = script_rows().replace("{", " ").replace("}", " ").split()
+    assert sorted(placed) == sorted(devices)
+    counts = {cell: sum(name.startswith(f"{cell}_") for name in devices) for cell in ("bias", "csa", "sh")}
+    assert counts == {"bias": 13, "csa": 31, "sh": 24}
 
 
 def make_layout(tmp_path, netlist_text):
@@ -186,7 +158,7 @@ def test_make_layout_names_a_placed_device_that_the_netlist_lacks(netlist, tmp_p
     text = text.replace(statement(text, "XT6"), "")
     result, gds = make_layout(tmp_path, text)
     assert result.returncode == 1 and not gds
-    assert "placed but not in the netlist: csa_t6" in result.stderr
+    assert "placed but not among the devices: csa_t6" in result.stderr
 
 
 def test_make_layout_names_a_garbled_line(netlist, tmp_path):
@@ -197,3 +169,12 @@ def test_make_layout_names_a_garbled_line(netlist, tmp_path):
     result, gds = make_layout(tmp_path, text)
     assert result.returncode == 1 and not gds
     assert f"csa_shaper.spice:{lineno}: unbalanced quote" in result.stderr
+
+
+def test_make_layout_names_a_net_of_the_script_that_the_netlist_lacks(netlist, tmp_path):
+    text = netlist.read_text()
+    renamed = re.sub(r"\bny\b", "nz", text)
+    assert renamed != text
+    result, gds = make_layout(tmp_path, renamed)
+    assert result.returncode == 1 and not gds
+    assert "net xsh_ny of -order is on no device" in result.stderr

@@ -5,7 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from measure_cli import log_simpson, run_measure, simulate
+from measure_cli import (
+    BOLTZMANN,
+    ELEMENTARY_CHARGE,
+    TEMPERATURE,
+    log_simpson,
+    run_measure,
+    simulate,
+)
 
 from kisaro.measure import (
     BASELINE_WINDOW,
@@ -17,10 +24,6 @@ from kisaro.measure import (
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
-
-BOLTZMANN = 1.380649e-23
-ELEMENTARY_CHARGE = 1.602176634e-19
-TEMPERATURE = 300.15
 
 T0 = 100e-9
 WIDTH = 10e-9

@@ -5,7 +5,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sky130"
-LAYOUT = ROOT / "layout" / "sky130" / "csa_shaper.tcl"
 CELLS = {"csa_shaper": "in out vdd vss", "bias": "vdd vss vbn vbp",
          "csa": "vdd vss in out vbn vbp vfb", "shaper": "vdd vss in out vbn vfb"}
 MODEL_WIDTH_UM = 100.0
@@ -30,7 +29,6 @@ def test_every_cell_has_its_ports(netlist):
 
 def test_no_xhigh_po_in_the_channel(netlist):
     assert "xhigh_po" not in netlist.read_text()
-    assert "xhigh_po" not in LAYOUT.read_text()
     for schematic in DESIGN.glob("*.sch"):
         assert "xhigh_po" not in schematic.read_text(), schematic.name
 

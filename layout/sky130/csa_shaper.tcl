@@ -26,7 +26,6 @@ set out [file join $root build sky130 layout]
 file delete [file join $out csa_shaper.gds]
 if {[catch {
     lassign [kis::read_netlist $netlist csa_shaper] ports devices
-    kis::check_placement $devices $rows [concat $order $labels]
     kis::build csa_shaper $devices $rows $ports \
         -gds [file join $out csa_shaper.gds] \
         -scratch [file join $out scratch] \

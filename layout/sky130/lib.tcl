@@ -923,17 +923,20 @@ proc kis::build {top devices rows ports args} {
         dict set devs $name [dict create type $type params $params conns $conns]
     }
     set placed {}
+    set unknown {}
     foreach row $rows {
         if {[llength $row] == 0} {error "kis: an empty row"}
         foreach n $row {
-            if {![dict exists $devs $n]} {error "kis: a row names unknown device $n"}
             if {$n in $placed} {error "kis: device $n placed twice"}
             lappend placed $n
+            if {![dict exists $devs $n]} {lappend unknown $n}
         }
     }
-    dict for {n v} $devs {
-        if {$n ni $placed} {error "kis: device $n is in no row"}
-    }
+    set unplaced [lmap n [dict keys $devs] {expr {$n in $placed ? [continue] : $n}}]
+    set problems {}
+    if {[llength $unplaced]} {lappend problems "no place in the rows for [join $unplaced {, }]"}
+    if {[llength $unknown]} {lappend problems "placed but not among the devices: [join $unknown {, }]"}
+    if {[llength $problems]} {error "kis: [join $problems {; }]"}
     # substrate and well ties, checked before anything is drawn
     set psub {}
     set ntie {}
@@ -968,6 +971,9 @@ proc kis::build {top devices rows ports args} {
     foreach p $ports {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $p]} {error "kis: bad port name '$p'"}
         if {$p ni $allnets} {puts "kis: warning: port $p is on no device"}
+    }
+    foreach net [dict get $opts -order] {
+        if {$net ni $allnets} {error "kis: net $net of -order is on no device"}
     }
 
     set info [dict create]

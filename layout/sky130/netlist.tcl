@@ -179,28 +179,5 @@ proc kis::read_netlist {file top} {
     set ports [dict get $cells $top ports]
     set netmap [dict create]
     foreach port $ports {dict set netmap $port $port}
-    set devices [netlist_flatten $cells $top {} $netmap]
-    set names [lmap d $devices {lindex $d 0}]
-    if {[llength [lsort -unique $names]] != [llength $names]} {
-        error "kis: $file: two devices flatten to the same name"
-    }
-    return [list $ports $devices]
-}
-
-# Every device of the netlist has a place, and every placed device is in the netlist
-proc kis::check_placement {devices rows nets} {
-    set names [lmap d $devices {lindex $d 0}]
-    set placed [concat {*}$rows]
-    set unplaced [lmap n $names {expr {$n in $placed ? [continue] : $n}}]
-    set unknown [lmap n $placed {expr {$n in $names ? [continue] : $n}}]
-    set problems {}
-    if {[llength $unplaced]} {lappend problems "no place in the rows for [join $unplaced {, }]"}
-    if {[llength $unknown]} {lappend problems "placed but not in the netlist: [join $unknown {, }]"}
-    set known {}
-    foreach d $devices {
-        foreach {term net} [lindex $d 3] {lappend known $net}
-    }
-    set missing [lmap n $nets {expr {$n in $known ? [continue] : $n}}]
-    if {[llength $missing]} {lappend problems "nets named in the layout script but not in the netlist: [join $missing {, }]"}
-    if {[llength $problems]} {error "kis: [join $problems {; }]"}
+    return [list $ports [netlist_flatten $cells $top {} $netmap]]
 }
