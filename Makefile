@@ -16,7 +16,10 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install -q -e ".[test]"
 	touch $@
 
-.PHONY: all netlist views layout signoff test clean
+KITS := sky130 sg13g2
+SIZE_ARGS := --power 42u --cdet 2p --tpeak 200n
+
+.PHONY: all netlist views layout signoff test fit size clean
 all: netlist layout
 
 netlist: netlist-sky130
@@ -38,6 +41,19 @@ signoff: $(VENV)/installed netlist layout
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q
+
+# Fit the model to each kit's device; writes kits/KIT/fit.json
+fit: $(VENV)/installed
+	for kit in $(KITS); do $(VENV)/bin/kisaro fit --kit $$kit || exit 1; done
+
+# Size the input device of each kit for the channel; ENC maps into the method document
+size: $(VENV)/installed
+	@mkdir -p doc/figures
+	for kit in $(KITS); do \
+		$(VENV)/bin/kisaro size --kit $$kit $(SIZE_ARGS) --write build/$$kit/sizing.json \
+			--map build/$$kit/enc_map.png || exit 1; \
+		cp build/$$kit/enc_map.png doc/figures/enc_map_$$kit.png; \
+	done
 
 clean:
 	rm -rf build

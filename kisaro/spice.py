@@ -31,16 +31,17 @@ def kit_library(pdk_root=None):
     return library
 
 
-def run(deck, folder):
+def run(deck, folder, spiceinit=None, environment=None):
     """Run a deck in batch mode in its own folder and return its output."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / ".spiceinit").write_text(spiceinit or "\n".join(SPICEINIT) + "\n")
     print(f"* ngspice {Path(deck).name}", flush=True)
+    environment = environment or {**os.environ, "OMP_NUM_THREADS": "1"}
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                            text=True, env=environment)
     log = result.stdout + result.stderr
     (folder / f"{Path(deck).stem}.log").write_text(log)
     errors = [line for line in log.splitlines() if ERROR.search(line)]
@@ -71,3 +72,31 @@ def printed_values(log, names):
     if missing:
         raise SpiceError(f"no value printed for {', '.join(missing)}")
     return found
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SpiceError(f"{path.name}: cannot read ({error.strerror})") from None
+    if len(lines) < 2:
+        raise SpiceError(f"{path.name}: no data")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise SpiceError(f"{path.name}: no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SpiceError(f"{path.name}:{number}: unparsed line {line.strip()!r}") from None
+        if len(values) != len(header) or not all(map(math.isfinite, values)):
+            raise SpiceError(f"{path.name}:{number}: unparsed line {line.strip()!r}")
+        rows.append(values)
+    columns = list(zip(*rows))
+    return {name: columns[header.index(name)] for name in names}
+

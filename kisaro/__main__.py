@@ -1,0 +1,7 @@
+"""Entry point of python -m kisaro."""
+
+import sys
+
+from kisaro.cli import main
+
+sys.exit(main())

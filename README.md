@@ -1,6 +1,8 @@
 # Kisaro
 
-Kisaro sizes the input transistor of a charge-sensitive amplifier (CSA) followed by a CR-RC shaper. It applies the quasi-static noise method of "Low Noise Amplifier Design for Ultra-WideBand Radio" and judges the noise by a matched-filter bound against the detector's charge pulse. The sizing method itself is not built yet; this repository holds the first product it is meant for.
+Kisaro sizes the input transistor of a charge-sensitive amplifier (CSA) followed by a CR-RC shaper. It applies the quasi-static noise method of "Low Noise Amplifier Design for Ultra-WideBand Radio" and judges the noise by a matched-filter bound against the detector's charge pulse. `kisaro fit` fits the model's constants to ngspice runs of the kit's input device (SKY130 nfet_01v8_lvt, SG13G2 sg13_lv_nmos) into `kits/<kit>/fit.json`, and `kisaro size` sweeps the normalised overdrive and the width at fixed drain power and reports the optimum, the bound that holds it and the model's error against ngspice at the drawn size. The method, the fitted constants of both kits and the optimum for the channel are in `doc/method.rst`.
+
+This repository also holds the first product the method is meant for.
 
 That product is `csa_shaper`, one channel for a 2 pF detector at 1.2 V on SKY130. It contains the CSA with a current-limited transconductor as its DC feedback, which carries detector leakage of either sign, a shaper with one CR differentiator and two RC integrating poles around a two-stage amplifier, and its own weak-inversion PTAT bias with a start-up circuit. Every resistor is the kit's high_po, whose ngspice model carries thermal noise and a temperature coefficient. The schematics, drawn in xschem under `design/sky130/`, are the circuit source; the layout is a Magic Tcl script under `layout/sky130/`, and the ngspice testbenches are under `benches/sky130/`. The design, its hand calculations and the figures of the last sign-off run are in `doc/channel_sky130.rst`, the layout generator is described in `doc/layout_sky130.rst`, and `doc/design_review.rst` holds the review table with the test or run that covers each case.
 
@@ -12,9 +14,9 @@ That product is `csa_shaper`, one channel for a 2 pF detector at 1.2 V on SKY130
 | Magic 8.3, Netgen, KLayout | layout, extraction, DRC and LVS (called by `signoff` and `make layout`) |
 | xschem | schematic netlist and views |
 | ngspice 45 | simulation |
-| Python 3.11 with `venv` | the `kisaro` package and its tests |
+| Python 3.11 with `venv` | the `kisaro` package (NumPy, SciPy, Matplotlib) and its tests |
 
-The SKY130 process kit must be installed under `$PDK_ROOT` (default `/opt/pdk`) as `sky130A`. The plan names CACE for the datasheets; it is not used yet, and the benches run in `signoff` only.
+The SKY130 and SG13G2 process kits must be installed under `$PDK_ROOT` (default `/opt/pdk`) as `sky130A` and `ihp-sg13g2`; the tests refit one length of each kit's device. The plan names CACE for the datasheets; it is not used yet, and the benches run in `signoff` only.
 
 ## Set-up and use
 
@@ -26,7 +28,7 @@ The second installs the Python environment in `build/venv` and passes the tests:
 
     make test
 
-`make netlist` writes the schematic netlist to `build/sky130/csa_shaper.spice`, `make layout` writes the GDS to `build/sky130/layout/csa_shaper.gds`, and `make views` writes an SVG of each schematic to `doc/views/sky130/`. While you change the circuit, `signoff sim signoff/csa_shaper_sky130.toml BENCH --corner tt --schematic` runs one bench on the schematic.
+`make fit` refits both kits (about a minute and a half on 8 cores) and `make size` sizes the input device of both kits for the channel (42 uW, 2 pF, 200 ns), writing `build/<kit>/sizing.json` and the ENC maps that `doc/method.rst` shows into `doc/figures/`. `build/venv/bin/kisaro size --help` lists the options. `make netlist` writes the schematic netlist to `build/sky130/csa_shaper.spice`, `make layout` writes the GDS to `build/sky130/layout/csa_shaper.gds`, and `make views` writes an SVG of each schematic to `doc/views/sky130/`. While you change the circuit, `signoff sim signoff/csa_shaper_sky130.toml BENCH --corner tt --schematic` runs one bench on the schematic.
 
 ## Sign-off
 
