@@ -23,7 +23,7 @@ First review
    * - 2
      - The strong-inversion model puts the sizing optimum at the shortest length, where its gm is about three times too high, and a single device above 100 um has no model.
      - high
-     - Kisaro joins equations (1) and (2) to the weak-inversion limit through a smoothed overdrive, fits its constants per length, drops points whose gm or Cgs error exceeds 10 %, fails on a grid edge, names the bound that holds the optimum and draws instances of at most 100 um (``doc/method.rst``). Its SKY130 optimum at 42 uW is 110.8 um by 0.245 um; the channel's input device is still the hand-sized 120 um by 0.25 um, drawn as two instances of 60 um.
+     - Kisaro joins equations (1) and (2) to the weak-inversion limit through a smoothed overdrive, fits its constants per length, drops points whose gm or Cgs error exceeds 10 %, fails on a grid edge, names the bound that holds the optimum and draws instances of at most 100 um (``doc/method.rst``). Its SKY130 optimum at 42 uW is 110.8 um by 0.245 um (``make size`` of 24 December 2026); the channel's input device is still the hand-sized 120 um by 0.25 um, drawn as two instances of 60 um.
      - ``tests/test_sweep.py``, ``tests/test_fit.py`` and ``tests/test_noise_ngspice.py``; pending rows ``kisaro:sizing:sky130`` and ``csa_shaper_sky130:spec:prediction``.
    * - 3
      - The SG13G2 CSA output sits at 0.15 V to 0.17 V at ff_hot, too low for the input device and its cascode.

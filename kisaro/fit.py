@@ -10,6 +10,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from kisaro import model, spice
+from kisaro.measure import read_columns
 from kisaro.model import BOLTZMANN
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,7 +22,6 @@ BIAS_INDUCTOR = 1e12
 WHITE_HZ = 1e8
 FLICKER_HZ = (10.0, 1e4)
 GATE_HZ = 1e3
-DENSITY_UNIT = 1.0
 LIMIT = 0.10
 VSAT_RANGE = (1e4, 1.2e5)
 OUTLIER = 2.0
@@ -145,15 +145,15 @@ def run_task(task):
         deck.write_text(dc_deck(kit, length, corner, temperature))
     log = spice.run(deck, folder, spiceinit=kit.spiceinit(), environment=kit.environment())
     if kind != "noise":
-        data = spice.read_table(folder / "saturated.txt", ["vgs", "id", "cgg_t", "cgd_t"])
-        data.update(spice.read_table(folder / "linear.txt", ["gd0"]))
+        data = read_columns(folder / "saturated.txt", "vgs", "id", "cgg_t", "cgd_t")
+        data.update(read_columns(folder / "linear.txt", "gd0"))
         return {key: np.array(value) for key, value in data.items()}
     result = {}
     for k in range(len(extra)):
         for part in ("drain", "gate", "detector"):
             path = folder / f"{part}{k}.txt"
             if part == "drain" or kit.value("spice", "gate_noise") == "runs":
-                table = spice.read_table(path, ["frequency", "s"])
+                table = read_columns(path, "frequency", "s")
                 result[f"{part}{k}"] = (np.array(table["frequency"]), np.array(table["s"]))
     if kit.value("spice", "gate_noise") == "psp":
         names = [f"{name}_{k}" for k in range(len(extra)) for name in ("sid", "sig", "cigid")]
@@ -388,7 +388,7 @@ def noise_constants(kit, device, all_points, biases, noise, width, temperature):
     for row in rows:
         level = np.exp(np.mean(np.log(row["flicker"] * row["flicker_f"] ** af)))
         levels.append(level * device.cox * width * device.length)
-        densities.append(row["current"] / width / DENSITY_UNIT)
+        densities.append(row["current"] / width)
     kb, log_kf = np.polyfit(np.log(densities), np.log(levels), 1)
     model_factor = matrix @ np.array([shot, ratio])
     flicker_fit = np.exp(log_kf) * np.array(densities) ** kb
@@ -410,7 +410,8 @@ def noise_constants(kit, device, all_points, biases, noise, width, temperature):
 
 def fit_length(kit, length, typical, hot, noise, biases, product):
     width = reference(kit)[0]
-    span = [x * DENSITY_UNIT for x in kit.value("fit", "density_ua_um")]
+    # A density in uA/um is the same number in A/m
+    span = list(kit.value("fit", "density_ua_um"))
     temperature = kit.value("fit", "temperature_c") + 273.15
     hot_temperature = kit.headroom_temperature
     points = in_range(derived(typical, width), span)
@@ -450,7 +451,7 @@ def round_to(value):
 def bias_points(kit, typical, length):
     """Vgs of each noise density, from the swept current."""
     width = reference(kit)[0]
-    densities = np.array(kit.value("fit", "noise_densities_ua_um")) * DENSITY_UNIT
+    densities = np.array(kit.value("fit", "noise_densities_ua_um"))
     current = typical["id"]
     if not np.all(current > 0):
         raise FitError(f"the swept drain current is not positive at L = {length * 1e6:g} um")
@@ -485,7 +486,7 @@ def constants(kit, lengths, typical, hot_runs, biases, noise, law=None):
     corner, temperature = kit.value("fit", "corner"), kit.value("fit", "temperature_c")
     hot = (kit.value("headroom", "corner"), kit.value("headroom", "temperature_c"))
     width = reference(kit)[0]
-    span = [x * DENSITY_UNIT for x in kit.value("fit", "density_ua_um")]
+    span = list(kit.value("fit", "density_ua_um"))
     if law is None:
         products = []
         for data, length in zip(typical, lengths):
@@ -505,7 +506,7 @@ def constants(kit, lengths, typical, hot_runs, biases, noise, law=None):
                           "vds": reference(kit)[2], "corner": corner,
                           "temperature_c": temperature, "headroom_corner": hot[0],
                           "headroom_temperature_c": hot[1]},
-            "density_range": [x * DENSITY_UNIT for x in kit.value("fit", "density_ua_um")],
+            "density_range": list(kit.value("fit", "density_ua_um")),
             "units": "SI: m, V, V/m, m/s, F/m2, F/m; kf in V2 F/m2 at 1 A/m; density in A/m",
             "product_law": law,
             "lengths": entries}

@@ -43,7 +43,7 @@ def snap(kit, width, length):
 
 # ngspice operating point at the drawn size
 
-def check_deck(kit, drawn, drain_current, vgs_estimate):
+def check_deck(kit, drawn, drain_current):
     corner, temperature = kit.value("fit", "corner"), kit.value("fit", "temperature_c")
     width = drawn["instance_width_um"] * 1e-6
     length = drawn["length_um"] * 1e-6
@@ -75,7 +75,7 @@ def check(kit, drawn, drain_current, device, folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     width = drawn["width_um"] * 1e-6
     rho = model.rho_from_current(device, drain_current, width)
-    deck.write_text(check_deck(kit, drawn, drain_current, float(model.vgs(device, rho))))
+    deck.write_text(check_deck(kit, drawn, drain_current))
     log = spice.run(deck, folder, spiceinit=kit.spiceinit(), environment=kit.environment())
     names = ["id_check", "vgs_check", "gm_check", "cgg_check", "cgd_ac"]
     found = spice.printed_values(log, names)

@@ -73,30 +73,3 @@ def printed_values(log, names):
         raise SpiceError(f"no value printed for {', '.join(missing)}")
     return found
 
-
-def read_table(path, names):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SpiceError(f"{path.name}: cannot read ({error.strerror})") from None
-    if len(lines) < 2:
-        raise SpiceError(f"{path.name}: no data")
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise SpiceError(f"{path.name}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SpiceError(f"{path.name}:{number}: unparsed line {line.strip()!r}") from None
-        if len(values) != len(header) or not all(map(math.isfinite, values)):
-            raise SpiceError(f"{path.name}:{number}: unparsed line {line.strip()!r}")
-        rows.append(values)
-    columns = list(zip(*rows))
-    return {name: columns[header.index(name)] for name in names}
-

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from kisaro import fit, kits, model, spice
+from kisaro.measure import MeasureError, read_columns
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "kisaro"
@@ -243,22 +244,22 @@ def test_refit_matches_the_committed_fit(name, tmp_path):
 
 def test_unparsed_line_fails():
     print("* reading tests/cases/kisaro/unparsed_table.txt")
-    with pytest.raises(spice.SpiceError, match=r"unparsed_table.txt:4: unparsed line"):
-        spice.read_table(CASES / "unparsed_table.txt", ["vgs", "id"])
+    with pytest.raises(MeasureError, match=r"unparsed_table.txt:4: "):
+        read_columns(CASES / "unparsed_table.txt", "vgs", "id")
 
 
 def test_missing_table_fails(tmp_path):
     print(f"* reading {tmp_path / 'saturated.txt'}")
-    with pytest.raises(spice.SpiceError, match="saturated.txt: cannot read"):
-        spice.read_table(tmp_path / "saturated.txt", ["vgs", "id"])
+    with pytest.raises(MeasureError, match="saturated.txt: file not found"):
+        read_columns(tmp_path / "saturated.txt", "vgs", "id")
 
 
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "linear.txt"
-    path.write_text(" vgs  id\n 0.0  1e-12\n 0.005  1.3e-12\n")
+    path.write_text(" vgs  id\n 0.0  1e-12\n 0.005  1.3e-12\n 0.01  1.7e-12\n")
     print("* reading a table with no gd0 column")
-    with pytest.raises(spice.SpiceError, match="no column gd0"):
-        spice.read_table(path, ["vgs", "gd0"])
+    with pytest.raises(MeasureError, match="no column gd0"):
+        read_columns(path, "vgs", "gd0")
 
 
 def test_failed_run_fails(tmp_path):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from kisaro import bound, fit, kits, model, noise, spice, sweep
+from kisaro.measure import read_columns
 
 CDET, CF, TPEAK = 2e-12, 0.1e-12, 200e-9
 FEEDBACK = 20 * TPEAK / CF
@@ -36,7 +37,7 @@ def test_enc_of_the_model_matches_ngspice(name, tmp_path):
     deck = tmp_path / "input.spice"
     deck.write_text(input_noise_deck(kit, width, length, fingers))
     spice.run(deck, tmp_path, spiceinit=kit.spiceinit(), environment=kit.environment())
-    table = spice.read_table(tmp_path / "input.txt", ["frequency", "s"])
+    table = read_columns(tmp_path / "input.txt", "frequency", "s")
     frequency, simulated = np.array(table["frequency"]), np.array(table["s"])
 
     device = sweep.device_at(fit.load(kit.fit_file)["lengths"], length)

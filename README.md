@@ -28,7 +28,7 @@ The second installs the Python environment in `build/venv` and passes the tests:
 
     make test
 
-`make fit` refits both kits (about a minute and a half on 8 cores) and `make size` sizes the input device of both kits for the channel (42 uW, 2 pF, 200 ns), writing `build/<kit>/sizing.json` and the ENC maps that `doc/method.rst` shows into `doc/figures/`. `build/venv/bin/kisaro size --help` lists the options. `make netlist` writes the schematic netlist to `build/sky130/csa_shaper.spice`, `make layout` writes the GDS to `build/sky130/layout/csa_shaper.gds`, and `make views` writes an SVG of each schematic to `doc/views/sky130/`. While you change the circuit, `signoff sim signoff/csa_shaper_sky130.toml BENCH --corner tt --schematic` runs one bench on the schematic.
+`make fit` refits both kits (76 s on 8 cores in the run of 24 December 2026 that wrote the committed fits) and `make size` sizes the input device of both kits for the channel (42 uW, 2 pF, 200 ns), writing `build/<kit>/sizing.json` and the ENC maps that `doc/method.rst` shows into `doc/figures/`. `build/venv/bin/kisaro size --help` lists the options. `make netlist` writes the schematic netlist to `build/sky130/csa_shaper.spice`, `make layout` writes the GDS to `build/sky130/layout/csa_shaper.gds`, and `make views` writes an SVG of each schematic to `doc/views/sky130/`. While you change the circuit, `signoff sim signoff/csa_shaper_sky130.toml BENCH --corner tt --schematic` runs one bench on the schematic.
 
 ## Sign-off
 
