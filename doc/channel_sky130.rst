@@ -67,7 +67,7 @@ The resistor lengths are set from the extracted netlist. The extracted layout pu
 Stability
 ---------
 
-The ``stb`` bench breaks the amplifier's loop at the gates of XO1 and injects a voltage and a current there (``python3 -m kisaro.stb``). The phase margin on the extracted netlist, with the 1 pF load, in the whole ``signoff run`` of 24 December 2026 that the results table below quotes, is:
+The ``stb`` bench breaks the amplifier's loop at the gates of XO1 and injects a voltage and a current there (``python3 -m kisaro.bench.stb``). The phase margin on the extracted netlist, with the 1 pF load, in the whole ``signoff run`` of 24 December 2026 that the results table below quotes, is:
 
 ============  ======  =======  ======  ======  =======  ===========  ===========  ===========
 Figure        tt      ss_cold  ss_hot  ff_hot  ff_cold  ss lowpass   ff highpass  ff hot
@@ -193,11 +193,11 @@ The measurements of these benches are compared with closed forms on ideal circui
 Resistor model check
 --------------------
 
-``python3 -m kisaro.resistors NETLIST`` simulates one 10 um segment of every resistor model that a netlist uses, at 27 C with 1 uA. It rejects a model whose ``.noise`` density at 1 kHz lies more than 5 % from the square root of 4kTR of the segment's resistance, or whose resistance moves by less than 0.5 % between -40 C and 85 C although its model card gives a temperature coefficient. ``make test`` runs it on the channel's schematic netlist. The channel's three high_po widths give 1.0000 of the thermal noise and 5.7 % to 5.8 % of drift, while a segment of xhigh_po_0p35 gives 0.055 of its thermal noise and 0.014 % of drift, and is rejected.
+``python3 -m kisaro.bench.resistors NETLIST`` simulates one 10 um segment of every resistor model that a netlist uses, at 27 C with 1 uA. It rejects a model whose ``.noise`` density at 1 kHz lies more than 5 % from the square root of 4kTR of the segment's resistance, or whose resistance moves by less than 0.5 % between -40 C and 85 C although its model card gives a temperature coefficient. ``make test`` runs it on the channel's schematic netlist. The channel's three high_po widths give 1.0000 of the thermal noise and 5.7 % to 5.8 % of drift, while a segment of xhigh_po_0p35 gives 0.055 of its thermal noise and 0.014 % of drift, and is rejected.
 
 Simulation notes
 ----------------
 
 The startup bench integrates with ``method=gear``. With the default trapezoidal rule and a 200 ns step limit, one run at ff_hot of an earlier layout threw the output node to a false solution far below vss.
 
-The operating points, noise shares and headroom figures of the schematic in this document were run by ``signoff sim`` in the same HSPICE compatibility mode (``hs a``) that ``signoff`` selects for its own runs. ``kisaro.stb`` and ``kisaro.resistors`` write the same ``.spiceinit`` settings into their run folders.
+The operating points, noise shares and headroom figures of the schematic in this document were run by ``signoff sim`` in the same HSPICE compatibility mode (``hs a``) that ``signoff`` selects for its own runs. ``kisaro.bench.stb`` and ``kisaro.bench.resistors`` write the same ``.spiceinit`` settings into their run folders.

@@ -100,7 +100,7 @@ Review of the first layout
      - The kit's xhigh_po is noiseless and drift-free in ngspice, because its body is a resistor whose value depends on its own voltage. The channel passed its sign-off only through that.
      - high
      - No xhigh_po in the channel. Every resistor is high_po, whose model carries thermal noise and a temperature coefficient in ngspice. The bias filters use long high_po resistors with MOS capacitors.
-     - ``tests/test_resistors.py``, which runs ``kisaro.resistors`` on every resistor model of the schematic netlist and on xhigh_po_0p35 in ``tests/cases/resistors/``, which it must reject; ``tests/test_schematics.py`` for the absence of xhigh_po.
+     - ``tests/test_resistors.py``, which runs ``kisaro.bench.resistors`` on every resistor model of the schematic netlist and on xhigh_po_0p35 in ``tests/cases/resistors/``, which it must reject; ``tests/test_schematics.py`` for the absence of xhigh_po.
    * - 9
      - No nominal peaking time fits the window when both the differentiator and the integrator use MIM capacitors.
      - high

@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 from kisaro import fit, kits, noise, size, spice, sweep, units
-from kisaro.measure import MeasureError
 from kisaro.model import ROOM_K
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -151,7 +150,7 @@ def main(argv=None):
         else:
             run_size(arguments)
     except (ValueError, kits.KitError, fit.FitError, sweep.SweepError, size.SizeError,
-            spice.SpiceError, MeasureError) as error:
+            spice.SpiceError, spice.MeasureError) as error:
         print(f"kisaro {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,8 +10,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from kisaro import model, spice
-from kisaro.measure import read_columns
 from kisaro.model import BOLTZMANN
+from kisaro.spice import read_columns
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "runs"

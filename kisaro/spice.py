@@ -1,4 +1,4 @@
-"""Batch ngspice runs."""
+"""Batch ngspice runs and their tables."""
 
 import math
 import os
@@ -17,10 +17,16 @@ SPICEINIT = [
 ]
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"\berror\b", re.I)
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+MIN_ROWS = 3
 
 
 class SpiceError(Exception):
     """An ngspice run that failed or printed something unexpected."""
+
+
+class MeasureError(Exception):
+    """A figure that cannot be trusted."""
 
 
 def kit_library(pdk_root=None):
@@ -73,3 +79,59 @@ def printed_values(log, names):
         raise SpiceError(f"no value printed for {', '.join(missing)}")
     return found
 
+
+# Tables
+
+def parse_number(field, where):
+    if NUMBER.fullmatch(field):
+        value = float(field)
+        if math.isfinite(value):
+            return value
+        raise MeasureError(f"{where}: '{field}' is out of the float range")
+
+    bare = field.lower().lstrip("+-")
+    if bare == "nan":
+        raise MeasureError(f"{where}: field is NaN")
+    if bare in ("inf", "infinity"):
+        raise MeasureError(f"{where}: field is infinite")
+    raise MeasureError(f"{where}: '{field}' is not a number")
+
+
+def read_columns(path, *required):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+    # Split the header from the rows
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    _, names = lines[0]
+    names = [name.lower() for name in names]
+    if all(NUMBER.fullmatch(name) for name in names):
+        raise MeasureError(f"{path}: first line holds numbers, not column names (set wr_vecnames)")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column name in {' '.join(names)}")
+
+    # Parse the rows
+    columns = {name: [] for name in names}
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}:{number}: {len(fields)} fields where the header names {len(names)} columns"
+            )
+        for name, field in zip(names, fields):
+            columns[name].append(parse_number(field, f"{path}:{number}: column {name}"))
+    rows = len(lines) - 1
+    if rows < MIN_ROWS:
+        raise MeasureError(f"{path}: {rows} data rows, at least {MIN_ROWS} needed")
+
+    # Check the required columns
+    for name in required:
+        if name.lower() not in columns:
+            raise MeasureError(f"{path}: no column {name} (columns are {' '.join(names)})")
+    return columns

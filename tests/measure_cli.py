@@ -18,7 +18,7 @@ TEMPERATURE = 300.15
 
 def run_measure(*arguments):
     result = subprocess.run(
-        ["python3", "-m", "kisaro.measure", *map(str, arguments)],
+        ["python3", "-m", "kisaro.bench.measure", *map(str, arguments)],
         cwd=ROOT,
         capture_output=True,
         text=True,

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from kisaro import fit, kits, model, spice
-from kisaro.measure import MeasureError, read_columns
+from kisaro.spice import MeasureError, read_columns
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "kisaro"

@@ -7,9 +7,8 @@ import pytest
 
 from measure_cli import run_measure
 
-from kisaro.measure import (
+from kisaro.bench.measure import (
     ELECTRONS_PER_FC,
-    MeasureError,
     enc_electrons,
     final_value,
     inl_percent,
@@ -17,10 +16,10 @@ from kisaro.measure import (
     least_squares_line,
     passes,
     pulse_peak,
-    read_columns,
     read_limits,
     settled,
 )
+from kisaro.spice import MeasureError, read_columns
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 
@@ -181,10 +180,11 @@ def test_pulse_peak_picks_greater_bump(bumps, expected_time):
     assert peak_time == pytest.approx(expected_time, rel=1e-9)
 
 
-def test_pulse_peak_falls_back_at_record_ends():
+def test_pulse_peak_at_record_ends():
     time = [t * 1e-9 for t in (60, 70, 80, 90, 100, 110, 120)]
     rising = [0, 0, 0, 0, 0.1, 0.2, 0.4]
-    assert pulse_peak(time, rising, T0, 1) == pytest.approx((0.4, 20e-9))
+    with pytest.raises(MeasureError, match="last one, at 1.2e-07 s, so the pulse has not peaked"):
+        pulse_peak(time, rising, T0, 1)
     falling = [0, 0, 0, 0, 0.4, 0.2, 0.1]
     assert pulse_peak(time, falling, T0, 1) == pytest.approx((0.4, 0.0))
 
@@ -431,6 +431,54 @@ def test_cli_noise(tmp_path):
     assert figures["noise_uv"] == pytest.approx(noise * 1e6, rel=1e-4)
     assert figures["amp1_mv"] == pytest.approx(1.5, rel=0.01)
     assert figures["enc_e"] == pytest.approx(noise / 1.5e-3 * ELECTRONS_PER_FC, rel=0.01)
+
+
+def cut_short(path, stop):
+    data = read_columns(path, "time", "v(out)")
+    kept = [(t, v) for t, v in zip(data["time"], data["v(out)"]) if t < stop]
+    return write_wrdata(path, ["time", "v(out)"], list(zip(*kept)))
+
+
+def bench_arguments(bench, folder):
+    if bench == "pulse":
+        files = write_pulse_set(folder, CHARGES)
+        return ["pulse", "--t0", T0, "--polarity", -1, "--files", *files, "--charges", *CHARGES]
+    if bench == "noise":
+        spectrum, pulse = write_noise_set(folder)
+        return [
+            "noise", "--t0", T0, "--polarity", -1, "--spectrum", spectrum, "--pulse", pulse,
+            "--band", 1e3, 1e9,
+        ]
+    return mc_arguments(folder, CASES / "limits.toml")
+
+
+@pytest.mark.parametrize(
+    "bench, name",
+    [("pulse", "pulse_q02.dat"), ("pulse", "pulse_q10.dat"), ("noise", "noise_q1.dat"),
+     ("mc", "pulse_q20.dat")],
+)
+def test_cli_rejects_record_cut_before_peak(tmp_path, bench, name):
+    # Stop the record 10 ns before its pulse peaks at t0 + 40 ns
+    arguments = bench_arguments(bench, tmp_path)
+    path = cut_short(tmp_path / name, T0 + TAU - 10e-9)
+    result, figures = run_measure(*arguments)
+    assert result.returncode == 1
+    assert f"{path}: greatest sample after t0 is the last one" in result.stderr
+    assert "has not peaked within the record" in result.stderr
+    assert figures == {}
+
+
+@pytest.mark.parametrize("bench", ["pulse", "mc"])
+def test_cli_takes_drift_of_0fc_record_at_its_end(tmp_path, bench):
+    # Let the 0 fC output creep 10 nV with the polarity until the last sample
+    arguments = bench_arguments(bench, tmp_path)
+    time, _ = crrc_record(0.0)
+    creep = [BASELINE - 10e-9 * max(0.0, t - T0) / (time[-1] - T0) for t in time]
+    write_wrdata(tmp_path / "pulse_q00.dat", ["time", "v(out)"], [time, creep])
+    result, figures = run_measure(*arguments)
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_mv_fc"] == pytest.approx(1.5, rel=0.01)
+    assert "pulse_q00.dat: 0 fC peaks at 1e-05 mV after 500 ns" in result.stdout
 
 
 def test_cli_rejects_bad_polarity(tmp_path):

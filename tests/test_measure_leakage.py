@@ -14,7 +14,7 @@ from measure_cli import (
     simulate,
 )
 
-from kisaro.measure import (
+from kisaro.bench.measure import (
     BASELINE_WINDOW,
     MeasureError,
     current_name,
@@ -537,6 +537,9 @@ BROKEN = [
      "no column inoise_spectrum"),
     ("nan_field", "feedback", edit_file("--noise-pulse", replace_field(300, "v(out)", "nan")),
      "NaN"),
+    ("noise_pulse_cut_short", "feedback",
+     edit_file("--noise-pulse", keep_rows(lambda t: t < 150e-9)),
+     "edited_q1_1na.dat: greatest sample after t0 is the last one"),
     ("nan_spectrum", "feedback",
      edit_file("--spectrum", replace_field(10, "onoise_spectrum", "nan")), "NaN"),
     ("band_one_value", "feedback", set_option("--band", 1e3), "expected 2 arguments"),
@@ -580,7 +583,7 @@ def test_cli_rejects_broken_input(leakage_runs, trains, tmp_path, bench, change,
     change(options, tmp_path)
     result, figures = run_measure(*bench_arguments(bench, options))
     assert result.returncode == 1
-    assert "kisaro.measure: error:" in result.stderr
+    assert "kisaro.bench.measure: error:" in result.stderr
     assert message in result.stderr
     assert figures == {}
 
@@ -641,6 +644,22 @@ def test_reversed_output_at_a_current(tmp_path):
     assert figures["gain_p2na"] == pytest.approx(-first * reference, rel=1e-5)
     assert figures["gain_error_pct"] > 100
     assert figures["gain_error_pct"] == pytest.approx(100 * (1 + first), abs=1e-3)
+
+
+def test_current_record_ends_before_its_peak(tmp_path):
+    # Slow the pulse at +1 nA to peak 1 us after t0, past the end of its 700 ns record but
+    # after the 0 nA pulse has peaked
+    options = leakage_options(tmp_path)
+    options["--files"] = write_leakage_set(tmp_path, {})
+    path = options["--files"][NAMES.index("p1")]
+    time = [(i + 0.5) * 1e-9 for i in range(700)]
+    out = [WRITTEN_BASE - WRITTEN_AMPLITUDE * written_shape(T0 + (t - T0) / 10) for t in time]
+    write_record(path, ["time", "v(out)", CSA], [time, out, [0.55] * len(time)])
+    result, figures = run_measure(*bench_arguments("leakage", options))
+    assert result.returncode == 1
+    assert f"{path}: greatest sample after t0 is the last one" in result.stderr
+    assert "has not peaked within the record" in result.stderr
+    assert figures == {}
 
 
 @pytest.mark.parametrize(

@@ -14,7 +14,8 @@ from measure_cli import (
     simulate,
 )
 
-from kisaro.measure import integrated_noise, pulse_peak, read_columns
+from kisaro.bench.measure import integrated_noise, pulse_peak
+from kisaro.spice import MeasureError, read_columns
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 
@@ -135,9 +136,10 @@ def test_peak_of_crrc_pulse(pulse_sets, name, polarity):
     assert amplitude == pytest.approx(10 * per_fc, rel=0.01)
     assert measured_time == pytest.approx(peak_time, rel=0.01)
 
-    # Measure with the opposite sense
-    wrong, _ = pulse_peak(data["time"], data["v(out)"], T0, -polarity)
-    assert wrong < 0.01 * amplitude
+    # Measure with the opposite sense, where only the undershoot of the 1 ms input leak
+    # remains, and it still grows when the record ends
+    with pytest.raises(MeasureError, match="has not peaked within the record"):
+        pulse_peak(data["time"], data["v(out)"], T0, -polarity)
 
 
 # Gain and INL

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kisaro import bound, fit, kits, model, noise, spice, sweep
-from kisaro.measure import read_columns
+from kisaro.spice import read_columns
 
 CDET, CF, TPEAK = 2e-12, 0.1e-12, 200e-9
 FEEDBACK = 20 * TPEAK / CF

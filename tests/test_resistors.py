@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from kisaro.resistors import (BOLTZMANN, MIN_DRIFT, NOISE_TOLERANCE, NOMINAL_C, ResistorError,
-                              judge, models_in)
+from kisaro.bench.resistors import (BOLTZMANN, MIN_DRIFT, NOISE_TOLERANCE, NOMINAL_C,
+                                    ResistorError, judge, models_in)
 from kisaro.spice import SpiceError, printed_values
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,8 +17,8 @@ RESISTANCE = 10e3
 
 
 def run_check(netlist, folder):
-    print(f"* python3 -m kisaro.resistors {netlist}")
-    result = subprocess.run([sys.executable, "-m", "kisaro.resistors", str(netlist),
+    print(f"* python3 -m kisaro.bench.resistors {netlist}")
+    result = subprocess.run([sys.executable, "-m", "kisaro.bench.resistors", str(netlist),
                              "--dir", str(folder)], cwd=ROOT, capture_output=True, text=True,
                             timeout=300)
     print(result.stdout)

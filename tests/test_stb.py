@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from kisaro.stb import StbError, break_loop, loop_gain, phase_margin, read_complex
+from kisaro.bench.stb import StbError, break_loop, loop_gain, phase_margin, read_complex
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stb"
@@ -47,7 +47,7 @@ def closed_form_margin():
 
 def run_stb(tmp_path, fixture, net, top="loop_dut", netlist="loop.spice", *extra, model="nfet"):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    command = [sys.executable, "-m", "kisaro.stb", "--template", str(CASES / fixture),
+    command = [sys.executable, "-m", "kisaro.bench.stb", "--template", str(CASES / fixture),
                "--net", net, "--model", model, "--top", top,
                "--netlist", str(CASES / netlist), "--header", str(CASES / "header.spice"),
                "--dir", str(tmp_path), *extra]

@@ -138,7 +138,7 @@ def check(netlist, folder, pdk_root=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m kisaro.resistors",
+    parser = argparse.ArgumentParser(prog="python3 -m kisaro.bench.resistors",
                                      description="Check the noise and drift of every resistor "
                                      "model that a netlist uses.")
     parser.add_argument("netlist")
@@ -151,7 +151,7 @@ def main(argv=None):
             with tempfile.TemporaryDirectory() as folder:
                 report = check(arguments.netlist, folder)
     except (ResistorError, SpiceError) as error:
-        print(f"kisaro.resistors: error: {error}", file=sys.stderr)
+        print(f"kisaro.bench.resistors: error: {error}", file=sys.stderr)
         return 1
 
     failed = 0

@@ -8,20 +8,15 @@ import sys
 import tomllib
 from pathlib import Path
 
+from kisaro.spice import MeasureError, read_columns
+
 ELEMENTARY_CHARGE = 1.602176634e-19
 ELECTRONS_PER_FC = 1e-15 / ELEMENTARY_CHARGE
 BASELINE_WINDOW = 50e-9
 BASELINE_SAMPLES = 3
 BAND_TOLERANCE = 1e-3
-MIN_ROWS = 3
 GAIN_CHARGE = 10.0
 AMPLITUDE_CHARGE = 20.0
-
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-
-
-class MeasureError(Exception):
-    """A figure that cannot be trusted."""
 
 
 # Input checks
@@ -47,63 +42,6 @@ def check_increasing(values, name):
             raise MeasureError(
                 f"{name} is not increasing at point {i} ({values[i - 1]:g} then {values[i]:g})"
             )
-
-
-# Data files
-
-def parse_number(field, where):
-    if NUMBER.fullmatch(field):
-        value = float(field)
-        if math.isfinite(value):
-            return value
-        raise MeasureError(f"{where}: '{field}' is out of the float range")
-
-    bare = field.lower().lstrip("+-")
-    if bare == "nan":
-        raise MeasureError(f"{where}: field is NaN")
-    if bare in ("inf", "infinity"):
-        raise MeasureError(f"{where}: field is infinite")
-    raise MeasureError(f"{where}: '{field}' is not a number")
-
-
-def read_columns(path, *required):
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
-
-    # Split the header from the rows
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-    _, names = lines[0]
-    names = [name.lower() for name in names]
-    if all(NUMBER.fullmatch(name) for name in names):
-        raise MeasureError(f"{path}: first line holds numbers, not column names (set wr_vecnames)")
-    if len(set(names)) != len(names):
-        raise MeasureError(f"{path}: repeated column name in {' '.join(names)}")
-
-    # Parse the rows
-    columns = {name: [] for name in names}
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise MeasureError(
-                f"{path}:{number}: {len(fields)} fields where the header names {len(names)} columns"
-            )
-        for name, field in zip(names, fields):
-            columns[name].append(parse_number(field, f"{path}:{number}: column {name}"))
-    rows = len(lines) - 1
-    if rows < MIN_ROWS:
-        raise MeasureError(f"{path}: {rows} data rows, at least {MIN_ROWS} needed")
-
-    # Check the required columns
-    for name in required:
-        if name.lower() not in columns:
-            raise MeasureError(f"{path}: no column {name} (columns are {' '.join(names)})")
-    return columns
 
 
 # Pulse figures
@@ -176,8 +114,18 @@ def find_pulse(time, volts, t0, polarity):
     return (amplitude, peak_time - t0, index), signal
 
 
+def check_peaked(time, index):
+    if index == len(time) - 1:
+        raise MeasureError(
+            f"greatest sample after t0 is the last one, at {time[index]:g} s, so the pulse "
+            "has not peaked within the record"
+        )
+
+
 def pulse_peak(time, volts, t0, polarity):
-    (amplitude, peak_time, _), _ = find_pulse(time, volts, t0, polarity)
+    """Peak of a pulse after t0 as (amplitude, time after t0), failing if the record ends first."""
+    (amplitude, peak_time, index), _ = find_pulse(time, volts, t0, polarity)
+    check_peaked(time, index)
     return amplitude, peak_time
 
 
@@ -189,11 +137,7 @@ def whole_pulse_peak(time, volts, t0, polarity):
         raise MeasureError(
             f"greatest sample after t0 is the first one, at {time[index]:g} s, so there is no pulse"
         )
-    if index == len(time) - 1:
-        raise MeasureError(
-            f"greatest sample after t0 is the last one, at {time[index]:g} s, so the pulse "
-            "has not peaked within the record"
-        )
+    check_peaked(time, index)
     check_swing(signal, start, len(time), amplitude, "pulse")
     return amplitude, peak_time
 
@@ -447,9 +391,15 @@ def in_file(path, measure, *arguments):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def read_pulse(path, t0, polarity):
+def read_pulse(path, t0, polarity, charge=None):
     data = read_columns(path, "time", "v(out)")
-    return pulse_peak(data["time"], data["v(out)"], t0, polarity)
+    time, volts = data["time"], data["v(out)"]
+
+    # Take the greatest drift of a 0 fC record wherever it lies, since it holds no pulse to peak
+    if charge == 0:
+        (amplitude, peak_time, _), _ = in_file(path, find_pulse, time, volts, t0, polarity)
+        return amplitude, peak_time
+    return in_file(path, pulse_peak, time, volts, t0, polarity)
 
 
 def measure_pulses(files, charges, t0, polarity):
@@ -463,7 +413,7 @@ def measure_pulses(files, charges, t0, polarity):
 
     amplitudes, peak_times = [], []
     for path, charge in zip(files, charges):
-        amplitude, peak_time = read_pulse(path, t0, polarity)
+        amplitude, peak_time = read_pulse(path, t0, polarity, charge)
         progress(f"{path}: {charge:g} fC peaks at {amplitude * 1e3:.4g} mV after {peak_time * 1e9:.4g} ns")
         amplitudes.append(amplitude)
         peak_times.append(peak_time)
@@ -533,6 +483,8 @@ def measure_leakage(files, currents, charge, t0, polarity, csa_column):
     any other current the current itself may stop the channel, and a flat or reversed output
     is then the result to report rather than a broken record. Its amplitude is therefore the
     greatest excursion with the polarity, which is near zero or negative for such an output.
+    An output that still moves with the polarity at the end of its record has not shown its
+    peak, and fails.
     """
     if len(files) != len(currents):
         raise MeasureError(f"{len(files)} pulse files but {len(currents)} currents")
@@ -546,14 +498,15 @@ def measure_leakage(files, currents, charge, t0, polarity, csa_column):
     if len(set(names)) != len(names):
         raise MeasureError(f"currents {' '.join(f'{c:g}' for c in currents)} give a figure name twice")
 
-    gains, levels, ends = [], [], []
+    gains, levels, ends, peaks = [], [], [], []
     for path, current in zip(files, currents):
         data = read_columns(path, "time", "v(out)", csa_column)
         time, volts = data["time"], data["v(out)"]
         if current == 0:
             amplitude, reference_time = in_file(path, whole_pulse_peak, time, volts, t0, polarity)
         else:
-            amplitude, _ = in_file(path, pulse_peak, time, volts, t0, polarity)
+            (amplitude, _, index), _ = in_file(path, find_pulse, time, volts, t0, polarity)
+            peaks.append((path, time, index))
         level = in_file(path, baseline_level, time, data[csa_column.lower()], t0)
         progress(
             f"{path}: {current:g} nA peaks at {amplitude * 1e3 + 0.0:.4g} mV, "
@@ -571,9 +524,63 @@ def measure_leakage(files, currents, charge, t0, polarity, csa_column):
                 f"{t0 + reference_time:g} s"
             )
 
+    # Reject a record that reaches past the 0 nA peak but ends before its own
+    for path, time, index in peaks:
+        in_file(path, check_peaked, time, index)
+
     figures = {f"gain_{name}na": gain for name, gain in zip(names, gains)}
     figures.update({f"co_{name}na_v": level for name, level in zip(names, levels)})
     figures["gain_error_pct"] = gain_error_percent(currents, gains)
+    return figures
+
+
+def load_name(load):
+    if load < 0:
+        raise MeasureError(f"load {load:g} pF is negative")
+    digits = f"{load:g}"
+    if not re.fullmatch(r"\d+(\.\d+)?", digits):
+        raise MeasureError(f"load {load:g} pF cannot name a figure")
+    return digits.replace(".", "p") + "pf"
+
+
+def peaking_change_percent(loads, peak_times, reference):
+    """Greatest change of the peaking time against the one at the reference load, in percent."""
+    check_samples(loads, peak_times, "loads", "peaking times")
+    if reference not in loads:
+        raise MeasureError(f"reference load {reference:g} pF is not among the loads")
+    base = peak_times[loads.index(reference)]
+    if not base > 0:
+        raise MeasureError(f"peaking time {base:g} s at the reference load is not positive")
+    others = [t for load, t in zip(loads, peak_times) if load != reference]
+    if not others:
+        raise MeasureError("no load other than the reference")
+    return max(100 * abs(t - base) / base for t in others)
+
+
+def measure_load(files, loads, reference, t0, polarity):
+    if len(files) != len(loads):
+        raise MeasureError(f"{len(files)} pulse files but {len(loads)} loads")
+    if len(set(loads)) != len(loads):
+        raise MeasureError("a load is given twice")
+    if reference not in loads:
+        raise MeasureError(f"reference load {reference:g} pF is not among the loads")
+    if len(loads) < 2:
+        raise MeasureError("no load other than the reference")
+    names = [load_name(load) for load in loads]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"loads {' '.join(f'{load:g}' for load in loads)} give a figure name twice")
+
+    peak_times = []
+    for path, load in zip(files, loads):
+        data = read_columns(path, "time", "v(out)")
+        amplitude, peak_time = in_file(
+            path, whole_pulse_peak, data["time"], data["v(out)"], t0, polarity
+        )
+        progress(f"{path}: {load:g} pF peaks at {amplitude * 1e3:.4g} mV after {peak_time * 1e9:.5g} ns")
+        peak_times.append(peak_time)
+
+    figures = {f"tpeak_{name}_ns": peak_time * 1e9 for name, peak_time in zip(names, peak_times)}
+    figures["peaking_change_pct"] = peaking_change_percent(loads, peak_times, reference)
     return figures
 
 
@@ -684,6 +691,12 @@ def run_rate(arguments):
     )
 
 
+def run_load(arguments):
+    return measure_load(
+        arguments.files, arguments.loads, arguments.reference, arguments.t0, arguments.polarity
+    )
+
+
 def run_startup(arguments):
     windows = []
     for name, low, high in arguments.window:
@@ -717,7 +730,7 @@ def whole_number(text):
 
 
 def build_parser():
-    parser = Parser(prog="python3 -m kisaro.measure", description="Channel bench measurements.")
+    parser = Parser(prog="python3 -m kisaro.bench.measure", description="Channel bench measurements.")
     benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
 
     # Add the pulse and noise options
@@ -779,6 +792,13 @@ def build_parser():
     rate.add_argument("--csa-column", required=True, help="CSA output column")
     rate.set_defaults(run=run_rate)
 
+    load = benches.add_parser("load", help="peaking time against the output load")
+    add_timing(load)
+    load.add_argument("--loads", type=finite_float, nargs="+", required=True, help="output loads (pF)")
+    load.add_argument("--reference", type=finite_float, required=True, help="reference load (pF)")
+    load.add_argument("--files", nargs="+", required=True, help="pulse files, one per load")
+    load.set_defaults(run=run_load)
+
     startup = benches.add_parser("startup", help="final values and settling")
     startup.add_argument("--hold", type=finite_float, required=True, help="hold time at the end (s)")
     startup.add_argument(
@@ -800,7 +820,7 @@ def main(argv=None):
         arguments = build_parser().parse_args(argv)
         figures = arguments.run(arguments)
     except (MeasureError, argparse.ArgumentTypeError) as error:
-        print(f"kisaro.measure: error: {error}", file=sys.stderr)
+        print(f"kisaro.bench.measure: error: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():

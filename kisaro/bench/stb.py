@@ -294,7 +294,7 @@ class Parser(argparse.ArgumentParser):
 
 
 def build_parser():
-    parser = Parser(prog="python3 -m kisaro.stb",
+    parser = Parser(prog="python3 -m kisaro.bench.stb",
                     description="Loop gain by voltage and current injection at a broken net.")
     parser.add_argument("--template", required=True, help="deck with a title line and the fixture")
     parser.add_argument("--net", required=True, help="net to break, as a dotted instance path")
@@ -321,7 +321,7 @@ def main(argv=None):
                 raise StbError(f"--{option} is not given and SIGNOFF_{option.upper()} is not set")
         figures = measure(arguments)
     except (StbError, SpiceError) as error:
-        print(f"kisaro.stb: error: {error}", file=sys.stderr)
+        print(f"kisaro.bench.stb: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

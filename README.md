@@ -32,10 +32,10 @@ The second installs the Python environment in `build/venv` and passes the tests:
 
 ## Sign-off
 
-`signoff run signoff/csa_shaper_sky130.toml` checks DRC, LVS and extraction, then runs the `op`, `pulse`, `noise`, `mc`, `startup`, `stb`, `leakage`, `feedback` and `rate` benches at every corner on the extracted netlist. The last three put a DC current of -2 nA to +2 nA on the input, measure the CSA's decay time and the ENC with 1 nA of leakage, and send ten 20 fC charges at 50 kHz; the specification names neither leakage nor rate, so their rows are the project's own. The `stb` bench is a command, `python3 -m kisaro.stb`, that breaks the shaper amplifier's loop at the gates of its input pair and gives the phase margin by voltage and current injection. Only a last line of `SIGNOFF PASS` means that the channel is signed off. `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, with its reason. The specification's limits are in `signoff/csa_shaper_sky130.limits.toml`, a locked copy that is never edited.
+`signoff run signoff/csa_shaper_sky130.toml` checks DRC, LVS and extraction, then runs the `op`, `pulse`, `noise`, `mc`, `startup`, `stb`, `leakage`, `feedback` and `rate` benches at every corner on the extracted netlist. The last three put a DC current of -2 nA to +2 nA on the input, measure the CSA's decay time and the ENC with 1 nA of leakage, and send ten 20 fC charges at 50 kHz; the specification names neither leakage nor rate, so their rows are the project's own. The `stb` bench is a command, `python3 -m kisaro.bench.stb`, that breaks the shaper amplifier's loop at the gates of its input pair and gives the phase margin by voltage and current injection. Only a last line of `SIGNOFF PASS` means that the channel is signed off. `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, with its reason. The specification's limits are in `signoff/csa_shaper_sky130.limits.toml`, a locked copy that is never edited.
 
 ## Changing the circuit
 
 The circuit source is the set of xschem schematics in `design/sky130/` (`csa_shaper.sch` and the cells `bias`, `csa` and `shaper`). `make layout` reads every device's model, size and nets from the schematic netlist, so a changed size or connection reaches the layout without further edits. Only the placement is kept in `layout/sky130/csa_shaper.tcl`: when you add, remove or rename a device, put its name (the cell's instance and the device's, such as `csa_t5` for XT5 in XCSA) into a row of that script. `make layout` stops and names every device of the netlist that has no place and every placed device that the netlist lacks.
 
-After you change a sheet, run `make views` to redraw its SVG under `doc/views/sky130/`, which the channel document shows, and commit it. `make signoff` draws the views again under `build/sky130/views/`, and the sign-off's rebuilt check fails while a committed view differs from the one just drawn. After a change of the sheets or of the rows in the layout script, `python3 tests/faults/regenerate.py` writes the fault patches again. `make test` also runs `python3 -m kisaro.resistors` on the schematic netlist, which rejects any resistor model whose ngspice noise or temperature drift is missing.
+After you change a sheet, run `make views` to redraw its SVG under `doc/views/sky130/`, which the channel document shows, and commit it. `make signoff` draws the views again under `build/sky130/views/`, and the sign-off's rebuilt check fails while a committed view differs from the one just drawn. After a change of the sheets or of the rows in the layout script, `python3 tests/faults/regenerate.py` writes the fault patches again. `make test` also runs `python3 -m kisaro.bench.resistors` on the schematic netlist, which rejects any resistor model whose ngspice noise or temperature drift is missing.
