@@ -17,8 +17,13 @@ TEMPERATURE = 300.15
 
 
 def run_measure(*arguments):
+    return run_module("kisaro.bench.measure", *arguments)
+
+
+def run_module(module, *arguments):
+    """Run a bench module and read its figures, echoing its progress lines."""
     result = subprocess.run(
-        ["python3", "-m", "kisaro.bench.measure", *map(str, arguments)],
+        ["python3", "-m", module, *map(str, arguments)],
         cwd=ROOT,
         capture_output=True,
         text=True,

@@ -113,7 +113,7 @@ def test_the_channel_netlist_is_placed_whole(netlist):
     placed = script_rows().replace("{", " ").replace("}", " ").split()
     assert sorted(placed) == sorted(devices)
     counts = {cell: sum(name.startswith(f"{cell}_") for name in devices) for cell in ("bias", "csa", "sh")}
-    assert counts == {"bias": 13, "csa": 31, "sh": 24}
+    assert counts == {"bias": 13, "csa": 31, "sh": 27}
 
 
 def make_layout(tmp_path, netlist_text):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from kisaro.bench.stb import StbError, break_loop, loop_gain, phase_margin, read_complex
+from kisaro.bench.stb import StbError, break_loop, loop_gain, phase_margin, read_complex, set_params
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stb"
@@ -213,3 +213,30 @@ def test_garbled_data_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(StbError, match=message):
         read_complex(path, 3)
+
+
+# Template parameters
+
+def test_param_replaces_the_template_value():
+    body = [".param cload=1p", "CLOAD out vss {cload}"]
+    assert set_params(body, ["cload=2p"]) == [".param cload=2p", "CLOAD out vss {cload}"]
+    assert set_params(body, ["CLOAD = 0.2p"]) == [".param CLOAD=0.2p", "CLOAD out vss {cload}"]
+    assert set_params(body, []) == body
+
+
+@pytest.mark.parametrize("item, message", [
+    ("cload", "not NAME=NUMBER"),
+    ("cload=", "not NAME=NUMBER"),
+    ("=2p", "not NAME=NUMBER"),
+    ("cload=2 p", "not NAME=NUMBER"),
+    ("cload=p2", "not NAME=NUMBER"),
+    ("cout=2p", "sets cout on 0 .param lines"),
+])
+def test_garbled_or_unknown_param_fails(item, message):
+    with pytest.raises(StbError, match=message):
+        set_params([".param cload=1p", "CLOAD out vss {cload}"], [item])
+
+
+def test_param_set_twice_in_the_template_fails():
+    with pytest.raises(StbError, match="on 2 .param lines"):
+        set_params([".param cload=1p", ".param cload=2p"], ["cload=0.2p"])

@@ -1,10 +1,11 @@
 * csa_shaper feedback: decay of the CSA output after 1 fC, and the output
+.param cload=1p
 * noise with 1 nA of DC input current
 XDUT in out vdd vss csa_shaper
 VDD vdd 0 {vdd}
 VSS vss 0 0
 CDET in vss 2p
-CLOAD out vss 1p
+CLOAD out vss {cload}
 * IQ is the detector charge; ILK is a DC current, positive in the signal's
 * direction (out of the input)
 IQ in vss DC 0 AC 1 PULSE(0 0.1e-6 100n 0.1n 0.1n 9.9n 1)

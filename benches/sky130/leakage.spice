@@ -1,9 +1,10 @@
 * csa_shaper with a DC input current: gain and CSA output level at -2 to +2 nA
+.param cload=1p
 XDUT in out vdd vss csa_shaper
 VDD vdd 0 {vdd}
 VSS vss 0 0
 CDET in vss 2p
-CLOAD out vss 1p
+CLOAD out vss {cload}
 * IQ is the detector charge; ILK is a DC current, positive in the signal's
 * direction (out of the input)
 IQ in vss PULSE(0 2e-6 100n 0.1n 0.1n 9.9n 1)

@@ -1,9 +1,10 @@
 * csa_shaper operating point
+.param cload=1p
 XDUT in out vdd vss csa_shaper
 VDD vdd 0 {vdd}
 VSS vss 0 0
 CDET in vss 2p
-CLOAD out vss 1p
+CLOAD out vss {cload}
 
 .control
 op

@@ -7,7 +7,7 @@ S {}
 E {}
 T {differentiator} 60 -120 0 0 0.4 0.4 {}
 T {shaping amplifier} 360 -460 0 0 0.4 0.4 {}
-T {integrator and output follower} 840 -200 0 0 0.4 0.4 {}
+T {integrator and output buffer} 840 -240 0 0 0.4 0.4 {}
 T {reference} 60 60 0 0 0.4 0.4 {}
 N 80 -420 40 -420 {lab=vdd}
 N 80 500 40 500 {lab=vss}
@@ -54,32 +54,27 @@ N 800 -40 850 -40 {lab=nl}
 N 910 -40 960 -40 {lab=n3}
 N 960 -40 960 60 {lab=n3}
 N 960 -40 1040 -40 {lab=n3}
-N 1080 -10 1080 30 {lab=n4}
-N 1080 30 1080 70 {lab=n4}
-N 1080 30 1140 30 {lab=n4}
-N 1200 30 1300 30 {lab=out}
 N 120 170 120 190 {lab=vref}
 N 120 190 120 210 {lab=vref}
 N 120 190 200 190 {lab=vref}
 C {devices/iopin.sym} 40 -420 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 500 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -40 0 0 {name=p3 lab=in}
-C {devices/opin.sym} 1300 30 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} 40 440 0 0 {name=p5 lab=vbn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -40 1 0 {name=CD model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -270 3 0 {name=CL model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -270 3 0 {name=CL model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 30 0 0 {name=CC model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -420 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 500 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 440 0 1 {name=l3 sig_type=std_logic lab=vbn}
 C {sky130_fd_pr/res_high_po_0p69.sym} 210 -40 3 0 {name=R1
-L=158
+L=132
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 210 -20 3 0 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 -340 3 0 {name=R2
-L=321
+L=380
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -208,15 +203,15 @@ C {devices/lab_pin.sym} 720 -40 0 0 {name=l23 sig_type=std_logic lab=nl}
 C {devices/lab_pin.sym} 500 -60 0 0 {name=l24 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 460 140 3 0 {name=l25 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/res_high_po_0p69.sym} 880 -40 3 0 {name=R3
-L=269
+L=175
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 880 -20 3 0 {name=l26 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 60 0 0 {name=C3
-W=8
-L=5
-nf=1
+W=20
+L=6
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -244,9 +239,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 -70 1 0 {name=l30 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 -40 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 100 0 0 {name=FS
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 100 0 0 {name=FS
 W=72
 L=2
 nf=8
@@ -260,17 +254,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1040 100 0 0 {name=l32 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1080 130 3 0 {name=l33 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1080 100 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1170 30 3 0 {name=R4
-L=196
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1170 50 3 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 -40 1 0 {name=l36 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 1080 30 0 0 {name=l37 sig_type=std_logic lab=n4}
 C {sky130_fd_pr/res_high_po_0p35.sym} 120 140 0 0 {name=RA
 L=220
 model=res_high_po_0p35
@@ -353,3 +337,36 @@ spiceprefix=X
 C {devices/lab_pin.sym} 800 80 0 0 {name=l52 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 840 110 3 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 840 80 0 1 {name=l54 sig_type=std_logic lab=vss}
+N 1080 -100 1080 -85 {lab=x}
+N 1080 -85 1080 -70 {lab=x}
+N 1080 -85 1130 -85 {lab=x}
+N 1190 -85 1220 -85 {lab=g}
+N 1220 -85 1220 100 {lab=g}
+N 1080 -10 1080 30 {lab=out}
+N 1080 30 1260 30 {lab=out}
+N 1260 30 1260 70 {lab=out}
+N 1260 30 1340 30 {lab=out}
+N 1340 30 1400 30 {lab=out}
+N 1280 -85 1300 -85 {lab=vbn}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1080 -130 0 0 {name=RX
+L=70
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1080 -160 1 0 {name=l30 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1060 -130 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 -85 1 0 {name=CX model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1250 -85 3 0 {name=RG
+L=800
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1250 -65 3 0 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 -85 0 1 {name=l55 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1260 130 3 0 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 100 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 60 0 0 {name=CO model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 90 3 0 {name=l56 sig_type=std_logic lab=vss}
+C {devices/opin.sym} 1400 30 0 0 {name=p4 lab=out}
+C {devices/lab_pin.sym} 1080 -85 0 0 {name=l37 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l57 sig_type=std_logic lab=g}

@@ -4,6 +4,7 @@ import argparse
 import cmath
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -155,6 +156,28 @@ def read_template(path):
     return lines[0], body
 
 
+PARAM_VALUE = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?[a-zA-Z]*")
+
+
+def set_params(body, params):
+    """Give the template's own .param lines the values of --param NAME=VALUE.
+
+    A name that the template does not define on exactly one .param line of its own is an
+    error, so that a mistyped name cannot leave the template's value in place.
+    """
+    body = list(body)
+    for item in params:
+        name, sep, value = (part.strip() for part in item.partition("="))
+        if not sep or not re.fullmatch(r"[A-Za-z_]\w*", name) or not PARAM_VALUE.fullmatch(value):
+            raise StbError(f"--param '{item}' is not NAME=NUMBER")
+        line = re.compile(rf"\.param\s+{re.escape(name)}\s*=\s*\S+", re.IGNORECASE)
+        found = [k for k, text in enumerate(body) if line.fullmatch(text.strip())]
+        if len(found) != 1:
+            raise StbError(f"the template sets {name} on {len(found)} .param lines of its own, not 1")
+        body[found[0]] = f".param {name}={value}"
+    return body
+
+
 def write_deck(folder, name, title, header, netlist, body, sweep, vectors):
     data = folder / f"{name}.dat"
     deck = [title, f".include {header}", netlist, *body, ".control",
@@ -261,6 +284,7 @@ def measure(arguments):
     except OSError as error:
         raise StbError(f"{arguments.netlist}: cannot read ({error.strerror})") from None
     title, body = read_template(arguments.template)
+    body = set_params(body, arguments.param)
     sweep = (arguments.points, arguments.start, arguments.stop)
     if not 0 < arguments.start < arguments.stop or arguments.points < 1:
         raise StbError(f"sweep from {arguments.start:g} to {arguments.stop:g} Hz is not valid")
@@ -303,6 +327,8 @@ def build_parser():
     parser.add_argument("--terminal", choices=[*sorted(TERMINALS), "any"], default="g")
     parser.add_argument("--moved", choices=("forward", "return"), default="forward",
                         help="side of the loop that the moved terminals are on")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=NUMBER",
+                        help="value for a .param line of the template, such as the load")
     parser.add_argument("--top", default="csa_shaper")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))

@@ -63,6 +63,33 @@ def low_feedback_limit(files):
                                 sheet)
 
 
+def no_buffer(files):
+    sheet = "design/sky130/shaper.sch"
+    text = files[sheet]
+    for name in ("F", "FS", "RX", "RG"):
+        text, count = re.subn(r"C \{sky130_fd_pr/[a-z0-9_]+\.sym\} -?\d+ -?\d+ \d \d \{name=" + name
+                              + r"\n.*?\}\n", "", text, flags=re.S)
+        if count != 1:
+            raise SystemExit(f"regenerate: X{name} is not found exactly once")
+    for name in ("CX", "CO"):
+        text, count = re.subn(r"C \{sky130_fd_pr/cap_mim_m3_1\.sym\} -?\d+ -?\d+ \d \d \{name=" + name
+                              + r" [^\n]*\}\n", "", text)
+        if count != 1:
+            raise SystemExit(f"regenerate: X{name} is not found exactly once")
+    # The buffer's own nets x and g keep no device, and xschem fails on a labelled net without one
+    for line in ("N 1080 -100 1080 -85 {lab=x}\n", "N 1080 -85 1080 -70 {lab=x}\n", "N 1080 -85 1130 -85 {lab=x}\n",
+                 "N 1190 -85 1220 -85 {lab=g}\n", "N 1220 -85 1220 100 {lab=g}\n",
+                 "C {devices/lab_pin.sym} 1080 -85 0 0 {name=l37 sig_type=std_logic lab=x}\n",
+                 "C {devices/lab_pin.sym} 1220 0 0 0 {name=l57 sig_type=std_logic lab=g}\n"):
+        text = replace_once(text, line, "", sheet)
+    text = replace_once(text, "{name=l36 sig_type=std_logic lab=n3}", "{name=l36 sig_type=std_logic lab=out}",
+                        sheet)
+    files[sheet] = text
+    script = "layout/sky130/csa_shaper.tcl"
+    for device in (" sh_f sh_fs", " sh_rx sh_rg", " sh_cx sh_co"):
+        files[script] = replace_once(files[script], device, "", script)
+
+
 FAULT_EDITS = {
     "double_cf_sky130": (double_cf, "Deliberate test bug: a second feedback capacitor, equal to XCF, is added in\n"
                          "parallel in the schematic, which halves the CSA gain, and given a place in the\n"
@@ -74,6 +101,9 @@ FAULT_EDITS = {
     "low_feedback_limit_sky130": (low_feedback_limit, "Deliberate test bug: the diode XT7 of the feedback tail mirror is "
                                   "drawn 36\ntimes wider in the schematic, which lowers the tail current, the current\n"
                                   "limit of the feedback, to about 0.2 nA at tt."),
+    "no_buffer_sky130": (no_buffer, "Deliberate test bug: the output buffer (XF, XFS, XRX, XCX, XRG and XCO) is removed\n"
+                         "from the schematic and from the rows of the layout script, and the label of the\n"
+                         "integrating pole's node n3 is renamed out, so that out is taken from the pole."),
 }
 
 

@@ -4,7 +4,7 @@ Kisaro sizes the input transistor of a charge-sensitive amplifier (CSA) followed
 
 This repository also holds the first product the method is meant for.
 
-That product is `csa_shaper`, one channel for a 2 pF detector at 1.2 V on SKY130. It contains the CSA with a current-limited transconductor as its DC feedback, which carries detector leakage of either sign, a shaper with one CR differentiator and two RC integrating poles around a two-stage amplifier, and its own weak-inversion PTAT bias with a start-up circuit. Every resistor is the kit's high_po, whose ngspice model carries thermal noise and a temperature coefficient. The schematics, drawn in xschem under `design/sky130/`, are the circuit source; the layout is a Magic Tcl script under `layout/sky130/`, and the ngspice testbenches are under `benches/sky130/`. The design, its hand calculations and the figures of the last sign-off run are in `doc/channel_sky130.rst`, the layout generator is described in `doc/layout_sky130.rst`, and `doc/design_review.rst` holds the review table with the test or run that covers each case.
+That product is `csa_shaper`, one channel for a 2 pF detector at 1.2 V on SKY130. It contains the CSA with a current-limited transconductor as its DC feedback, which carries detector leakage of either sign, a shaper with one CR differentiator, an integrating pole in the feedback of a two-stage amplifier and an RC integrating pole behind it, an output buffer with local feedback that drives loads of 0.2 pF to 2 pF, and its own weak-inversion PTAT bias with a start-up circuit. Every resistor is the kit's high_po, whose ngspice model carries thermal noise and a temperature coefficient. The schematics, drawn in xschem under `design/sky130/`, are the circuit source; the layout is a Magic Tcl script under `layout/sky130/`, and the ngspice testbenches are under `benches/sky130/`. The design, its hand calculations and the figures of the last sign-off run are in `doc/channel_sky130.rst`, the layout generator is described in `doc/layout_sky130.rst`, and `doc/design_review.rst` holds the review table with the test or run that covers each case.
 
 ## Tools you need
 
@@ -32,7 +32,9 @@ The second installs the Python environment in `build/venv` and passes the tests:
 
 ## Sign-off
 
-`signoff run signoff/csa_shaper_sky130.toml` checks DRC, LVS and extraction, then runs the `op`, `pulse`, `noise`, `mc`, `startup`, `stb`, `leakage`, `feedback` and `rate` benches at every corner on the extracted netlist. The last three put a DC current of -2 nA to +2 nA on the input, measure the CSA's decay time and the ENC with 1 nA of leakage, and send ten 20 fC charges at 50 kHz; the specification names neither leakage nor rate, so their rows are the project's own. The `stb` bench is a command, `python3 -m kisaro.bench.stb`, that breaks the shaper amplifier's loop at the gates of its input pair and gives the phase margin by voltage and current injection. Only a last line of `SIGNOFF PASS` means that the channel is signed off. `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, with its reason. The specification's limits are in `signoff/csa_shaper_sky130.limits.toml`, a locked copy that is never edited.
+`signoff run signoff/csa_shaper_sky130.toml` checks DRC, LVS and extraction, then runs the `op`, `pulse`, `noise`, `mc`, `startup`, `stb`, `stb_buffer`, `load`, `leakage`, `feedback` and `rate` benches at every corner on the extracted netlist. Every deck takes the output load from its parameter `cload`, 1 pF unless a row sets it, and rows of the project's own repeat the specification's ENC, gain, peaking and INL limits with 0.2 pF and 2 pF. The `load` bench gives the change of the peaking time with 0.2 pF and 2 pF against 1 pF at tt. The last three put a DC current of -2 nA to +2 nA on the input, measure the CSA's decay time and the ENC with 1 nA of leakage, and send ten 20 fC charges at 50 kHz; the specification names neither leakage nor rate, so their rows are the project's own. The `stb` bench is a command, `python3 -m kisaro.bench.stb`, that breaks the shaper amplifier's loop at the gates of its input pair and gives the phase margin by voltage and current injection; `stb_buffer` breaks the output buffer's local loop at the gate of its sink in the same way. Only a last line of `SIGNOFF PASS` means that the channel is signed off. `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, with its reason. The specification's limits are in `signoff/csa_shaper_sky130.limits.toml`, a locked copy that is never edited.
+
+`signoff/csa_shaper_sky130_records.toml` holds the benches behind figures of the channel document that no row holds: the CSA headroom with leakage, the start-up device's current and charge, the recovery from 200 fC, the noise share of each device and the pole capacitor's change during a pulse. They name devices of the schematic, so run them with `signoff sim signoff/csa_shaper_sky130_records.toml BENCH --schematic`; they are not part of the sign-off run.
 
 ## Changing the circuit
 
