@@ -89,6 +89,14 @@ def test_break_in_the_feedback_path_gives_the_same_loop(tmp_path):
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
 
 
+def test_break_moves_every_piece_of_a_net_with_wire_resistance(tmp_path):
+    margin, _, _ = closed_form_margin()
+    result, figures = run_stb(tmp_path, "fixture.spice", "j", "loop_dut", "pieces.spice")
+    assert result.returncode == 0, result.stderr
+    assert "* broke 2 terminals on j" in result.stdout
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+
+
 def test_dotted_path_reaches_into_a_subcircuit(tmp_path):
     margin, _, _ = closed_form_margin()
     result, figures = run_stb(tmp_path, "fixture_outer.spice", "xin.j", "outer")
@@ -142,6 +150,17 @@ def test_break_moves_only_the_named_terminal():
     assert vectors == {"return": "v(xdut.j)", "forward": "v(xdut.j_stb)",
                        "probe": "i(v.xdut.vstb_probe)"}
 
+
+
+def test_break_takes_pieces_but_not_other_nets_of_the_same_stem():
+    text = (".subckt amp a j vss\n"
+            "X1 a j vss vss nfet_model\nX2 a j__3 vss vss nfet_model\n"
+            "X3 a j_3 vss vss nfet_model\nX4 a jj vss vss nfet_model\n.ends\n")
+    netlist, moved, _ = break_loop(text, "amp", "j", "nfet", "g", "forward", 1, 0)
+    assert moved == 2
+    for line in ("X1 a j_stb vss vss nfet_model", "X2 a j_stb vss vss nfet_model",
+                 "X3 a j_3 vss vss nfet_model", "X4 a jj vss vss nfet_model"):
+        assert line in netlist
 
 
 def test_break_reads_quoted_parameters_with_spaces():

@@ -14,6 +14,7 @@ TERMINALS = {"d": 0, "g": 1, "s": 2}
 PROBE = "vstb_probe"
 INJECT = "istb_probe"
 SUFFIX = "_stb"
+PIECE = "__"
 LOW_FREQUENCY_PHASE = 90.0
 
 
@@ -105,6 +106,18 @@ def locate(lines, cells, top, path):
     return cell, "_".join(parts), prefix
 
 
+def on_net(name, net):
+    """Whether a terminal's net is the net, or one of its pieces in a netlist with wire resistance.
+
+    An extraction with wire resistance splits a net into the net and pieces named NET__*, and
+    the fingers of one device may land on different pieces. Every piece's terminals are moved,
+    so that no finger keeps the loop closed; the wire resistance between the pieces is then
+    left out of the loop at the break.
+    """
+    name = name.lower()
+    return name == net or name.startswith(net + PIECE)
+
+
 def break_loop(text, top, path, model, terminal, moved, voltage, current):
     """Move a terminal of the matching devices on a net to a new net and insert the probes."""
     lines = logical_lines(text)
@@ -119,10 +132,10 @@ def break_loop(text, top, path, model, terminal, moved, voltage, current):
         if not any(part in device_model for part in models) or len(nets) < 2:
             continue
         if terminal == "any":
-            positions = [k for k, name in enumerate(nets) if name.lower() == net]
+            positions = [k for k, name in enumerate(nets) if on_net(name, net)]
         else:
             position = TERMINALS[terminal]
-            positions = [position] if len(nets) > position and nets[position].lower() == net else []
+            positions = [position] if len(nets) > position and on_net(nets[position], net) else []
         words = lines[index].split()
         for position in positions:
             words[1 + position] = broken
