@@ -122,7 +122,7 @@ def broken_summary(folder, text):
     "make, message",
     [
         (lambda folder: folder / "absent.txt", "absent.txt: file not found"),
-        (lambda folder: CASES / "no_summary.log", "no_summary.log: no noise summary"),
+        (lambda folder: CASES / "no_summary.txt", "no_summary.txt: no noise summary"),
         (lambda folder: CASES / "garbled.txt",
          "garbled.txt:21: unparsed summary line 'onoise_total_r.xdut.xsh.xr2.x1.rbo'"),
         (lambda folder: CASES / "renumbered.txt", "names no schematic device"),
