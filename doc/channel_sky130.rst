@@ -1,14 +1,14 @@
 SKY130 channel
 ==============
 
-The ``csa_shaper`` block is one detector channel on SKY130. It takes the charge of a 2 pF detector at ``in`` and gives a shaped, negative-going voltage pulse at ``out`` into a 1 pF load. It needs only ``vdd`` and ``vss``, because it contains its own bias.
+The ``csa_shaper`` block is one detector channel on SKY130. It takes the charge of a 2 pF detector at ``in`` and gives a shaped, negative-going voltage pulse at ``out``, through its own buffer, into a load of 0.2 pF to 2 pF (1 pF at the locked corners). It needs only ``vdd`` and ``vss``, because it contains its own bias.
 
 =======  =========  ===============================================================
 Port     Direction  Description
 =======  =========  ===============================================================
 in       input      detector node, held at the input device's Vgs by the CSA
-out      output     shaper output, DC level 0.30 V to 0.58 V over the corners,
-                    pulses go down
+out      output     buffer output, DC level 0.30 V to 0.59 V over the corners,
+                    pulses go down, load 0.2 pF to 2 pF
 vdd      supply     1.2 V nominal, 1.08 V to 1.32 V
 vss      supply     ground and substrate
 =======  =========  ===============================================================
@@ -40,73 +40,93 @@ The feedback capacitor XCF is a 7.5 um by 7.5 um MIM capacitor. The DC feedback 
 
 At DC the net current into the input is the current of XT5 less that of XT1, which spans plus and minus the tail current, so the feedback takes detector leakage of either sign up to the tail current. Within the signal band only XT1 moves, because ``ng`` is held, and it moves with half the transconductance of one pair device: the small-signal resistance is about 4 n Ut over the tail current, and both figures follow the same PTAT tail. The ratio of six between XT5 and XT4 makes the time constant of the hold node six times longer for the same capacitor, so that the slow path does not shorten the CSA's decay after a pulse. The CSA output decays to 1/e in 4.6 us to 9.5 us after 1 fC, 28 to 42 peaking times (``feedback`` bench, extracted netlist). A PMOS pair was chosen because a large positive swing of ``co`` turns XT2A and XT2B off and sends the whole tail through XT1 into the input, so an overload of the signal's polarity returns at the tail current; with an NMOS pair, the same overload lifted the pair's sources above the hold diode and the slow path stopped (in a schematic trial, the operating point at ss_cold held ``co`` at 1.08 V with 2 nA of leakage). The lvt diode XT4 keeps ``ng`` low enough that XT2A still conducts when ``co`` falls to vss; with a nfet_01v8 diode in a schematic trial, the CSA output fell to a few millivolts and stayed there in the leakage runs at five of the eight corners.
 
-``vfb`` is 0.43 of vdd, a tap of the shaper's reference divider, so the CSA output sits at 0.47 V to 0.58 V over the corners. That keeps it above the NMOS cascode's source ``nd`` at the hot corners, where the input device's Vgs, which set the output level of the earlier subthreshold feedback, falls to 0.43 V, and low enough at ss_cold and 1.08 V that the pair's tail keeps 0.16 V. XK1, a plain nfet_01v8 of 0.42 um by 16 um from vdd to ``in`` with its gate on the CSA output, pulls the input up during power-on. In schematic runs of a scratch deck through ``signoff sim --schematic`` (devices are renumbered in the extracted netlist), XK1 carried at most 3.0 pA with 2 nA of leakage in the signal's direction and passed 0.11 fC of a 20 fC charge, both at ff_highpass_hot; without XK1, the fast power-on at ss_cold left ``co`` at 0.35 V after 1 ms instead of 0.48 V.
+``vfb`` is 0.43 of vdd, a tap of the shaper's reference divider, so the CSA output sits at 0.47 V to 0.58 V over the corners. That keeps it above the NMOS cascode's source ``nd`` at the hot corners, where the input device's Vgs, which set the output level of the earlier subthreshold feedback, falls to 0.43 V, and low enough at ss_cold and 1.08 V that the pair's tail keeps 0.16 V. XK1, a plain nfet_01v8 of 0.42 um by 16 um from vdd to ``in`` with its gate on the CSA output, pulls the input up during power-on. The ``startup_device`` bench of ``signoff/csa_shaper_sky130_records.toml`` gives XK1's current with 2 nA of leakage in the signal's direction and the charge that it passes during a 20 fC pulse. On the schematic (``signoff sim --schematic`` of 24 December 2026, because devices are renumbered in the extracted netlist), the current is at most 3.0 pA (ff_highpass_hot) and the charge at most 0.12 fC (ff_hot). In a schematic trial of an earlier layout with XK1 removed (a scratch netlist, not committed), the fast power-on at ss_cold left ``co`` at 0.35 V after 1 ms instead of 0.48 V.
 
 Shaper
 ------
 
-The peaking time of an RC shaper moves with its resistors and capacitors. In operating-point and AC runs of single kit devices with the model set of each of the eight corners of the configuration (ngspice, outside CI), a 1.41 um wide high_po segment moves from 0.822 (ss_lowpass_cold) to 1.186 (ff_highpass_hot) of its tt value, the MIM capacitor from 0.873 to 1.136, and an NMOS capacitor biased near 0.9 V by less than 1 %. The product of high_po and MIM spans 1.875, more than the 250/150 = 1.667 that the peaking row allows, so at most one time constant may use a MIM capacitor. Only the differentiator's capacitor, which floats, is MIM. The integrating poles use an NMOS capacitor at a node biased at 0.84 V to 1.03 V and the fixed 1 pF load.
+The peaking time of an RC shaper moves with its resistors and capacitors. The kit's corner files set the sheet resistance of high_po to 325 ohm/sq, 13.8 % higher at the high passive corner and 14.8 % lower at the low one, and the MIM capacitance to 2 fF/um2, 11.5 % higher and 11 % lower. high_po also drifts by about +3 % at 85 C and -3 % at -40 C. A time constant of high_po and MIM therefore spans about 1.78 between ff_highpass_hot and ss_lowpass_cold, more than the 250/150 = 1.667 that the peaking row allows, while one of high_po and an NMOS capacitor, which moves only with its gate oxide, spans about 1.42. The shaper uses MIM only where the capacitor floats: the differentiator and the integrating capacitor across the amplifier's gain resistor. The pole behind the amplifier uses an NMOS capacitor at the level of the amplifier's output. With one of its three time constants on an NMOS capacitor, the peaking time spans 152.1 ns to 244.3 ns over the eight corners and both loads on the extracted netlist, a ratio of 1.61 (1.64 on the schematic), inside the row's window but with little margin at either end.
 
 .. figure:: views/sky130/shaper.svg
    :width: 100%
 
-   Shaper cell ``shaper.sch``: differentiator, shaping amplifier, integrator and output follower, with the reference divider below.
+   Shaper cell ``shaper.sch``: differentiator, shaping amplifier with its integrating capacitor, integrating pole and output buffer, with the reference divider below.
 
-The signal path is as follows.
+The signal path is as follows. The time constants are hand values at tt from the drawn sizes.
 
-- XCD (22 um by 22 um MIM, top plate on ``nd``) and XR1 (0.69 um high_po, 158 um) differentiate the CSA output into the virtual ground ``ny`` of the shaper amplifier.
-- XR2 (0.35 um high_po, 321 um) sets the gain against XR1. The small MIM capacitor XCL across XR2 cancels the pole of the resistors with the input capacitance at ``ny``.
-- XR3 (0.69 um high_po, 269 um) and the NMOS capacitor XC3 (8 um by 5 um) form the first integrating pole at ``n3``.
-- The NMOS source follower XF, with the current sink XFS, separates that pole from the second one, so that the ladder does not load the first pole.
-- XR4 (1.41 um high_po, 196 um) and the 1 pF load form the second integrating pole at ``out``.
+- XCD (22 um by 22 um MIM, top plate on ``nd``) and XR1 (0.69 um high_po, 132 um, about 62 kOhm) differentiate the CSA output into the virtual ground ``ny`` of the shaper amplifier, with about 62 ns.
+- XR2 (0.35 um high_po, 380 um, about 353 kOhm) sets the gain against XR1, and the MIM capacitor XCL (7 um by 7 um, about 0.1 pF) across it forms the first integrating pole, about 37 ns, inside the amplifier's feedback.
+- XR3 (0.69 um high_po, 175 um, about 82 kOhm) and the NMOS capacitor XC3 (nfet_01v8_lvt, 20 um by 6 um in two fingers, 0.89 pF at tt) form the second integrating pole at ``n3``, about 73 ns.
+- The output buffer drives ``out`` from ``n3`` (see below).
+
+The first integrating pole sits in the amplifier's feedback so that ``nl`` carries an integrated pulse rather than the narrow differentiated one. In a schematic trial with two RC sections behind the amplifier instead (a scratch netlist, not committed), ``nl`` fell by 0.50 V at 20 fC at ff_cold, the first section drew more current than the amplifier's 7 uA sink, and the INL reached 1.5 % at ff_cold and 2.9 % at ss_lowpass_cold. Now ``nl`` falls by at most 0.37 V at 20 fC (ff_cold, from 1.03 V to 0.66 V), and the INL is at most 0.52 % (``mos_cap`` bench below, and the results).
 
 The amplifier's reference ``vref`` is 0.78 of vdd, from the divider XRA, XRB1 and XRB2 (0.35 um high_po, 220 um, 350 um and 430 um), decoupled by the MOS capacitor XCR. The tap between XRB1 and XRB2, 0.43 of vdd, is the CSA feedback's reference ``vfb``. The amplifier is an NMOS pair (XO1, XO2, 10 um by 1 um) with the PMOS mirror XO3 and XO4, a tail of 6.2 uA (XO5A, XO5B), a PMOS second stage XO6 (32 um by 1 um) and an NMOS sink of 7.0 uA (XO7A, XO7B). The sink must pull ``nl`` down at the pulse's slope without slewing. The amplifier is compensated by the MIM capacitor XCC (9 um by 9 um) in series with XRZ (1.41 um high_po, 40 um).
 
-The resistor lengths are set from the extracted netlist. The extracted layout puts every resistor segment's head resistance and the wiring capacitance on top of the schematic values, which lengthened the peaking time at tt by 16 % in the first extraction. The schematic's own peaking time at tt is therefore 168.3 ns (``signoff sim`` of the pulse bench with ``--schematic``), against 197.3 ns extracted.
+The resistor lengths are set from the extracted netlist. The extracted layout puts every resistor segment's head resistance and the wiring capacitance on top of the schematic values, which lengthens the peaking time at tt by 17 %. The schematic's own peaking time at tt with 1 pF is therefore 166.9 ns (``signoff sim`` of the ``load`` bench with ``--schematic``), against 194.7 ns extracted.
+
+The NMOS capacitor XC3 sits at the amplifier output's level, 0.84 V at the 1.08 V corners to 1.03 V at 1.32 V, where it is in strong inversion. The ``mos_cap`` bench of ``signoff/csa_shaper_sky130_records.toml`` reads its gate capacitance during a 20 fC pulse (schematic, 24 December 2026). At rest it is 872 fF (ss_hot) to 907 fF (ff_cold), and 892 fF at tt, against 998 fF by hand for the oxide alone (120 um2 at 8.32 fF/um2 from the model's 4.148 nm); the model's inversion capacitance lies below the oxide's, as it should. At the bottom of the pulse, where ``n3`` has fallen by 0.20 V to 0.25 V, it is 3.6 % lower at tt, and 2.3 % (ff_highpass_hot) to 6.6 % (ss_lowpass_cold) lower over the corners.
+
+Output buffer
+-------------
+
+The buffer is an NMOS source follower with an active fall. The follower XF (nfet_01v8_lvt, 60 um by 0.5 um in six fingers) takes ``n3`` to ``out``. Its drain ``x`` is fed from vdd by XRX (0.35 um high_po, 70 um), and its sink XFS (nfet_01v8_lvt, 72 um by 2 um in eight fingers) takes its DC gate voltage from ``vbn`` through XRG (0.35 um high_po, 800 um, about 0.75 MOhm). The MIM capacitor XCX (22 um by 22 um) couples ``x`` to the sink's gate ``g``. When ``out`` must fall faster than the sink's own current allows, the follower's current drops, ``x`` rises and XCX lifts ``g``, so the sink pulls harder. The same local loop divides the follower's output resistance by about its loop gain, which keeps the load out of the peaking time. The MIM capacitor XCO (22 um by 22 um, about 1 pF) at ``out`` bounds the buffer's noise bandwidth, which would otherwise be set by the smallest load.
+
+The ``buffer_op`` bench of ``signoff/csa_shaper_sky130_records.toml`` gives the buffer's operating point (schematic, 24 December 2026). It carries 4.18 uA at tt, from 2.89 uA at ss_cold to 5.70 uA at ff_hot, and XF keeps at least 0.32 V from drain to source (ff_hot_lowvdd). An NMOS follower puts ``out`` about a threshold below ``n3``, from 0.29 V at ss_lowpass_cold to 0.59 V at ff_highpass_hot. At ss_lowpass_cold a 20 fC pulse takes ``out`` down to about 0.11 V, where the sink keeps only about 0.11 V from drain to source, and the INL there rises from 0.11 % with 0.2 pF to 0.52 % with 2 pF, the highest of every corner and load.
+
+The local loop is a band-pass one, because XCX and XRG, with the sink's gate capacitance of 622 fF at tt, pass it only above about 120 kHz. In its flat band the loop gain is the sink's gm times the resistance at ``x`` times the divider of XCX onto the sink's gate. At the tt operating point, with 100.2 uS, 70.6 kOhm and 1.12 pF against 0.62 pF, this hand value is 12.15 dB (``buffer_op``). The ``stb_buffer`` bench breaks the loop at the sink's gate and sweeps from 300 kHz, inside the flat band. On the schematic at tt it gives 11.30 dB at 300 kHz, where the high-pass still takes about 0.6 dB. The loop also crosses unit gain near 30 kHz on the high-pass's slope, where a first-order high-pass leads by about 75 degrees, so that crossing has more margin than the one near 9 MHz that the row judges.
+
+With the buffer, the peaking time at tt on the extracted netlist moves by -0.9 % with 0.2 pF and by +1.4 % with 2 pF against 1 pF (193.0 ns, 194.7 ns and 197.4 ns, ``load`` bench, row ``load_peaking``). The ``no_buffer_sky130`` fault removes the buffer and takes ``out`` from ``n3``, and the change then is 14.2 %, which fails the row. The buffer takes 5.0 % of the output noise power at tt, 3.5 % of it in XF (see "Noise").
+
+XCX also couples the supply into ``vbn`` while vdd ramps: ``x`` follows vdd through XRX, and XCX and XRG pass the step on to ``vbn``. That current starts the bias by itself, so with the start-up device XS1 removed the channel still started after the 1 us and the 1 ms ramps of the ``startup`` bench. The bench therefore has a third case, which holds ``vbn`` at vss and ``vbp`` at vdd through bench switches for 200 us with the supply up and then releases them. Without XS1 the bias then stays off at five of the eight corners (the ``no_startup_sky130`` fault), and with it the channel settles at every corner.
 
 Stability
 ---------
 
-The ``stb`` bench breaks the amplifier's loop at the gates of XO1 and injects a voltage and a current there (``python3 -m kisaro.bench.stb``). The phase margin on the extracted netlist, with the 1 pF load, in the whole ``signoff run`` of 24 December 2026 that the results table below quotes, is:
+The ``stb`` bench breaks the amplifier's loop at the gates of XO1 and injects a voltage and a current there (``python3 -m kisaro.bench.stb``), and ``stb_buffer`` breaks the output buffer's local loop at the gate of XFS in the same way. Both run with 0.2 pF, 1 pF and 2 pF on the output. The table gives the phase margin and unity-gain frequency with 1 pF on the extracted netlist, from the whole ``signoff run`` of 24 December 2026 that the results table below quotes.
 
-============  ======  =======  ======  ======  =======  ===========  ===========  ===========
-Figure        tt      ss_cold  ss_hot  ff_hot  ff_cold  ss lowpass   ff highpass  ff hot
-                                                        cold         hot          1.08 V
-============  ======  =======  ======  ======  =======  ===========  ===========  ===========
-PM (deg)      59.0    64.5     61.9    53.5    57.0     54.4         64.9         52.1
-UGF (MHz)     9.2     6.9      7.5     11.4    11.7     10.4         7.9          10.5
-============  ======  =======  ======  ======  =======  ===========  ===========  ===========
+====================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+Figure                tt      ss_cold  ss_hot  ff_hot  ff_cold  ss lowpass   ff highpass  ff hot
+                                                                cold         hot          1.08 V
+====================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+amplifier PM (deg)    69.7    77.0     71.8    65.1    69.0     70.6         71.0         65.8
+amplifier UGF (MHz)   12.1    9.1      10.1    14.6    15.2     12.4         11.1         12.9
+buffer PM (deg)       60.8    63.2     59.8    60.8    62.7     67.1         57.3         62.4
+buffer UGF (MHz)      8.8     6.9      7.5     10.6    10.4     9.2          8.0          9.9
+====================  ======  =======  ======  ======  =======  ===========  ===========  ===========
 
-As a second method at tt, the loop was broken in its feedback path instead, at the ``nl`` ends of XR2 and XCL, with the same tool on the same extracted netlist (``--net xsh.nl --model res_high_po_0p35,cap_mim --terminal any``). That gives 63.4 degrees at 8.1 MHz and the same low-frequency loop gain of 57.9 dB (``signoff sim`` of the stb bench at tt with that command, on the extraction of this layout). Double injection gives the same loop gain at every break point only where the loop has a single path, and the two figures here differ by 4.4 degrees, so the sign-off keeps the break at the gates, which gives the lower one. On a loop of ideal elements with a single path the tool matches the closed form within 0.5 degree (``tests/test_stb.py``).
+Over every corner and load, the amplifier's margin is 64.9 to 77.2 degrees (least at ff_hot with 0.2 pF) and the buffer's 56.7 to 69.8 degrees (least at ff_highpass_hot with 2 pF). The amplifier's margin hardly moves with the load, because XR3 and the buffer separate it from ``out``.
 
-The row ``phase_margin`` of the configuration holds at least 50 degrees at every corner, and a ``[[goal]]`` holds the same bound. The ``half_cc_sky130`` fault draws XCC with half its area and lowers the margin to 41.5 degrees at ff_hot, which fails the row.
+As a second method at tt, each loop was broken in another place with the same tool on the same extracted netlist (benches ``stb_feedback_path`` and ``stb_buffer_coupling`` of ``signoff/csa_shaper_sky130_records.toml``, run by ``signoff sim`` at tt on 24 December 2026). Broken at the ``nl`` ends of XR2 and XCL, the amplifier's loop gives 78.9 degrees at 10.9 MHz with the same low-frequency loop gain of 57.9 dB. Broken at the ``x`` side of XCX, the buffer's loop gives 65.1 degrees at 8.6 MHz and 9.4 dB at 300 kHz, against 11.2 dB at the sink's gate. Double injection gives the same loop gain at every break point only where the loop has a single path, and both loops have more than one, so the sign-off keeps the breaks at the gates, which give the lower margins. On a loop of ideal elements with a single path the tool matches the closed form within 0.5 degree (``tests/test_stb.py``).
+
+The rows ``phase_margin`` and ``buffer_margin`` of the configuration hold at least 50 degrees at every corner and load, and a ``[[goal]]`` holds the same bound on each. The ``half_cc_sky130`` fault draws XCC with half its area and lowers the amplifier's margin to 48.3 degrees at ff_hot with 0.2 pF, which fails the row.
 
 Noise
 -----
 
-The table gives each device's share of the output noise power at tt on the extracted netlist, over 1 kHz to 1 GHz. It was taken from an ngspice noise analysis with the per-device summary, with the ``noise`` bench's source and load, run by ``signoff sim`` on the extracted netlist of this layout, written by the sign-off run of 24 December 2026 that the results table quotes; that deck is not in the repository. The segments of each resistor are added together.
+The table gives each device's share of the output noise power at tt with 1 pF on the output, over 1 kHz to 1 GHz. It comes from the ``noise_shares`` bench of ``signoff/csa_shaper_sky130_records.toml``, an ngspice noise analysis with the per-device summary and the ``noise`` bench's source and load, run on the schematic by ``signoff sim --schematic`` on 24 December 2026, because the extracted netlist renumbers the devices. The total output noise there is 398.4 uV.
 
 ==========================================  ======
 Device                                      Share
 ==========================================  ======
-XM1A, XM1B (input devices)                  44.1 %
-XO1, XO2 (amplifier input pair)             9.8 %
-XR2 (gain resistor)                         8.3 %
-XR1 (differentiator resistor)               7.0 %
-XT5 (feedback, return to the input)         4.8 %
-XM4 (PMOS load)                             4.7 %
-XO3, XO4 (amplifier mirror)                 3.5 %
-XR3 (first integrating pole)                3.4 %
-XR4 (second integrating pole)               3.2 %
-XM2 (NMOS cascode)                          2.4 %
-current sinks on ``vbn``                    1.8 %
-XRL (bleed resistor)                        1.4 %
-XT1 (feedback, input side)                  1.1 %
-XT2A, XT2B, XT3, XT7, XT8A to XT8C          0.9 %
-all others                                  3.7 %
+XM1A, XM1B (input devices)                  49.4 %
+XO1, XO2 (amplifier input pair)             8.7 %
+XR2 (gain resistor)                         6.4 %
+XR1 (differentiator resistor)               5.6 %
+XM4 (PMOS load)                             5.2 %
+XT5 (feedback, return to the input)         5.0 %
+XF (buffer follower)                        3.5 %
+XO3, XO4 (amplifier mirror)                 3.1 %
+XM2 (NMOS cascode)                          2.6 %
+XR3 (integrating pole)                      2.1 %
+XT2A, XT2B, XT3, XT7, XT8A to XT8C          2.0 %
+XRL (bleed resistor)                        1.6 %
+XFS, XRG, XRX (rest of the buffer)          1.5 %
+XT1 (feedback, input side)                  0.7 %
+all others                                  2.7 %
 ==========================================  ======
 
-The ENC meets the specification's 350 e- at every corner, but it is above the 300 e- aimed at for margin at four corners, all at 85 C: 336.4 e- at ss_hot, 329.1 e- at ff_hot_lowvdd, 309.7 e- at ff_highpass_hot and 305.0 e- at ff_hot. The feedback transconductor raised the ENC by 6 e- to 11 e- over the subthreshold device that it replaced (325.6 e- at ss_hot in the run before), because XT1 and XT5 together carry the whole tail current into the input, 2.9 nA at ss_hot, against about 1 nA of equivalent shot noise for the subthreshold device at its own limit. XT5 gives four times the noise power of XT1 at the same current in the kit's model; a nfet_01v8 in its place would save 2 e-, but its diode would sit too high for XT2A when ``co`` is low (see above). The shaper's resistors carry their full thermal noise, and XR1 and XR2 alone take 15 % of the power. Larger differentiator capacitance with smaller resistors would lower both, but it loads the CSA output, whose closed-loop output impedance, 1/(gm beta) of the input device, is about 26 kOhm at tt, computed from gm and beta at the operating point. That makes the differentiator's time constant depend on gm. A schematic trial with a 1.5 pF differentiator capacitor and 2.5 uA in the load gave an INL of 1.3 % at ss_lowpass_cold, where the load must charge that capacitor through XR1 during the pulse.
+The ENC meets the specification's 350 e- at every corner and load, but it is above the 300 e- aimed at for margin at four corners, all at 85 C: 334.4 e- at ss_hot (335.9 e- with 0.2 pF), 332.6 e- at ff_hot_lowvdd, 308.4 e- at ff_hot and 307.3 e- at ff_highpass_hot. The ENC is highest with the smallest load, but by only 1.5 e- at ss_hot, because XCO holds the buffer's noise bandwidth. The feedback transconductor raised the ENC by 6 e- to 11 e- over the subthreshold device that it replaced (325.6 e- at ss_hot in the run before), because XT1 and XT5 together carry the whole tail current into the input, 2.9 nA at ss_hot, against about 1 nA of equivalent shot noise for the subthreshold device at its own limit. XT5 gives four times the noise power of XT1 at the same current in the kit's model; a nfet_01v8 in its place would save 2 e-, but its diode would sit too high for XT2A when ``co`` is low (see above). The shaper's resistors carry their full thermal noise, and XR1 and XR2 alone take 12 % of the power. Larger differentiator capacitance with smaller resistors would lower both, but it loads the CSA output, whose closed-loop output impedance, 1/(gm beta) of the input device, is about 26 kOhm at tt, computed from gm and beta at the operating point. That makes the differentiator's time constant depend on gm. A schematic trial with a 1.5 pF differentiator capacitor and 2.5 uA in the load gave an INL of 1.3 % at ss_lowpass_cold, where the load must charge that capacitor through XR1 during the pulse.
 
 Bias
 ----
@@ -121,40 +141,57 @@ The reference is a weak-inversion PTAT loop: XB1 (8 um by 2 um) and XB2 (8 finge
 Operating point and headroom
 ----------------------------
 
-The CSA output level follows ``vfb``, 0.43 of vdd, and moves with the leakage: from -2 nA to +2 nA it rises by 0.11 V at tt and by 0.19 V at ss_cold, where +2 nA comes near the tail current (``co_*_v`` figures of the ``leakage`` bench, extracted netlist). The table gives the least margin of each CSA device above its saturation voltage during a 20 fC charge, with a DC input current of -2 nA, 0 and +2 nA, from schematic transients run by ``signoff sim --schematic`` of a scratch deck that reads ``vdsat`` (devices are renumbered in the extracted netlist). A leakage in the signal's direction lifts the output and eats the margin of the PMOS cascode XM3; one against it lowers the output and eats the margin of the NMOS cascode XM2.
+The CSA output level follows ``vfb``, 0.43 of vdd, and moves with the leakage: from -2 nA to +2 nA it rises by 0.11 V at tt and by 0.19 V at ss_cold, where +2 nA comes near the tail current (``co_*_v`` figures of the ``leakage`` bench, extracted netlist). The table gives the least margin of each CSA device above its saturation voltage during a 20 fC charge, with a DC input current of -2 nA, 0 and +2 nA. It comes from the ``headroom`` bench of ``signoff/csa_shaper_sky130_records.toml``, schematic transients of 2 us that read ``vdsat``, run by ``signoff sim --schematic`` on 24 December 2026 (devices are renumbered in the extracted netlist). A leakage in the signal's direction lifts the output and eats the margin of the PMOS cascode XM3; one against it lowers the output and eats the margin of the NMOS cascode XM2.
 
 ==================  ==========================  ==========================  ==========================
 Device              -2 nA                       0                           +2 nA
 ==================  ==========================  ==========================  ==========================
-XM3 (PMOS cascode)  149 mV at ff_hot_lowvdd     106 mV at ff_hot_lowvdd     61 mV at ff_hot_lowvdd
-XM4 (PMOS load)     69 mV at ss_lowpass_cold    67 mV at ss_lowpass_cold    63 mV at ss_cold
+XM3 (PMOS cascode)  148 mV at ff_hot_lowvdd     105 mV at ff_hot_lowvdd     60 mV at ff_hot_lowvdd
+XM4 (PMOS load)     70 mV at ss_lowpass_cold    67 mV at ss_lowpass_cold    64 mV at ss_cold
 XM2 (NMOS cascode)  88 mV at ss_hot             147 mV at ss_hot            197 mV at ff_hot_lowvdd
 ==================  ==========================  ==========================  ==========================
 
-At ss_lowpass_cold, where the subthreshold feedback held the output at 0.586 V and left XM3 116 mV during 20 fC, the output now sits at 0.479 V and XM3 keeps 224 mV without leakage.
+At ss_lowpass_cold, where the subthreshold feedback held the output at 0.586 V and left XM3 116 mV during 20 fC, the output now sits at 0.484 V and XM3 keeps 224 mV without leakage.
 
 Results
 -------
 
 The table gives the figures of the whole ``signoff run signoff/csa_shaper_sky130.toml`` of 24 December 2026 on the extracted netlist of this layout (Magic extraction with capacitance only). The last three columns are the crossings that the project keeps as corners: ``ss_lowpass_cold`` is ss at -40 C and 1.08 V with low passives, ``ff_highpass_hot`` is ff at 85 C and 1.32 V with high passives, and ``ff_hot_lowvdd`` is ff at 85 C and 1.08 V with low passives.
 
-===========================  ======  =======  ======  ======  =======  ===========  ===========  ===========
-Row                          tt      ss_cold  ss_hot  ff_hot  ff_cold  ss lowpass   ff highpass  ff hot
-                                                                       cold         hot          1.08 V
-===========================  ======  =======  ======  ======  =======  ===========  ===========  ===========
-enc (e- rms, at most 350)    270.6   231.1    336.4   305.0   209.7    225.7        309.7        329.1
-power (uW, at most 100)      62.2    43.5     46.4    87.6    84.5     57.5         66.7         61.1
-gain (mV/fC, 6 to 12)        7.41    6.81     6.51    7.69    8.26     7.34         7.14         7.23
-peaking (ns, 150 to 250)     197.3   230.7    240.7   168.3   158.4    161.7        240.2        173.6
-inl (%, at most 1)           0.32    0.52     0.28    0.41    0.33     0.66         0.29         0.39
-startup (1)                  1       1        1       1       1        1            1            1
-phase_margin (deg, >= 50)    59.0    64.5     61.9    53.5    57.0     54.4         64.9         52.1
-leakage_gain (%, <= 5)       0.18    0.05     0.24    0.61    0.12     0.03         0.72         0.31
-rate (%, <= 5)               0.27    0.80     0.73    0.12    0.04     0.21         0.35         0.05
-feedback_time (>= 20)        33.7    42.1     39.6    28.5    29.3     36.7         32.1         29.3
-===========================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+Row                             tt      ss_cold  ss_hot  ff_hot  ff_cold  ss lowpass   ff highpass  ff hot
+                                                                          cold         hot          1.08 V
+==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+enc (e- rms, at most 350)       270.7   228.1    334.4   308.4   210.6    226.6        307.3        332.6
+power (uW, at most 100)         62.2    43.5     46.4    87.6    84.5     57.5         66.7         61.1
+gain (mV/fC, 6 to 12)           8.60    7.86     7.49    8.97    9.69     8.81         8.05         8.49
+peaking (ns, 150 to 250)        194.8   231.9    241.3   163.5   153.8    156.8        241.6        169.4
+inl (%, at most 1)              0.07    0.16     0.05    0.15    0.24     0.29         0.12         0.07
+startup (1)                     1       1        1       1       1        1            1            1
+phase_margin (deg, >= 50)       69.7    77.0     71.8    65.1    69.0     70.6         71.0         65.8
+buffer_margin (deg, >= 50)      60.8    63.2     59.8    60.8    62.7     67.1         57.3         62.4
+leakage_gain (%, <= 5)          0.17    0.03     0.23    0.60    0.09     0.01         0.72         0.30
+rate (%, <= 5)                  0.28    0.82     0.75    0.12    0.05     0.22         0.36         0.06
+feedback_time (>= 20)           33.9    41.7     39.3    29.1    30.0     37.7         31.7         29.8
+==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
 
-The last three rows are the project's own (see "Leakage and rate" below). The peaking time spans 158.4 ns to 240.7 ns, a ratio of 1.52, with 5.6 % of margin at the low end and 3.7 % at the high end. In the same run, all 40 mismatch samples at tt and 1.08 V met the enc and gain rows (yield 1). Their ENC lay between 277 and 286 electrons and their gain between 6.96 and 7.33 mV/fC. The ``double_cf`` fault lowered the gain to 3.79 mV/fC to 4.71 mV/fC, the ``no_startup`` fault failed the startup row at three corners, the ``half_cc`` fault failed the phase_margin row (41.5 degrees at ff_hot), and the ``low_feedback_limit`` fault failed the leakage_gain row at every corner (99.2 % to 100.0 %). The prediction row is open, because Kisaro's ``predict`` bench is not built yet. The area, a stretch row, is 69779 um2 against 10000 um2, because the router gives every net its own track in every channel; the new feedback added 5100 um2 net.
+The rows from ``phase_margin`` down are the project's own (see "Stability" and "Leakage and rate"); the table gives them with 1 pF. The rows ``enc_load``, ``gain_load``, ``peaking_load`` and ``inl_load`` repeat the specification's limits with 0.2 pF and 2 pF, and ``load_peaking`` holds the change of the peaking time with those loads against 1 pF at tt to 5 %, with a ``[[goal]]``; it is 1.35 %. The same run gave:
+
+==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+Row and load                    tt      ss_cold  ss_hot  ff_hot  ff_cold  ss lowpass   ff highpass  ff hot
+                                                                          cold         hot          1.08 V
+==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+enc (e- rms), 0.2 pF            271.8   229.2    335.9   309.5   211.4    227.5        308.8        333.6
+enc (e- rms), 2 pF              270.3   227.3    333.9   308.2   210.3    225.2        306.7        332.2
+gain (mV/fC), 0.2 pF            8.57    7.83     7.47    8.94    9.66     8.77         8.02         8.46
+gain (mV/fC), 2 pF              8.61    7.87     7.51    8.99    9.72     8.88         8.08         8.51
+peaking (ns), 0.2 pF            193.0   229.5    239.6   162.1   152.1    155.2        240.4        167.7
+peaking (ns), 2 pF              197.4   234.4    244.3   165.8   155.6    156.7        244.3        171.2
+inl (%), 0.2 pF                 0.06    0.15     0.05    0.15    0.26     0.11         0.12         0.06
+inl (%), 2 pF                   0.09    0.18     0.05    0.17    0.39     0.52         0.12         0.09
+==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+
+The peaking time spans 152.1 ns (ff_cold, 0.2 pF) to 244.3 ns (ss_hot and ff_highpass_hot, 2 pF), a ratio of 1.61, with 1.4 % of margin at the low end and 2.3 % at the high end. In the same run, all 40 mismatch samples at tt and 1.08 V met the enc and gain rows (yield 1). Their ENC lay between 276.9 and 284.2 electrons and their gain between 8.24 and 8.46 mV/fC. The ``double_cf`` fault lowered the gain to 4.33 mV/fC to 5.48 mV/fC, the ``no_startup`` fault failed the startup row at five corners, the ``half_cc`` fault failed the phase_margin row (48.3 degrees at ff_hot with 0.2 pF), the ``low_feedback_limit`` fault failed the leakage_gain row at every corner (99.2 % to 100.0 %), and the ``no_buffer`` fault failed the load_peaking row (14.2 %). The prediction row is open, because Kisaro's ``predict`` bench is not built yet. The area, a stretch row, is 72795 um2 against 10000 um2, because the router gives every net its own track in every channel; the buffer's two MIM capacitors and resistors added 3016 um2 net.
 
 Leakage and rate
 ----------------
@@ -171,24 +208,56 @@ Figures of the same sign-off run, extracted netlist:
 Figure                         tt      ss_cold  ss_hot  ff_hot  ff_cold  ss lowpass   ff highpass  ff hot
                                                                          cold         hot          1.08 V
 =============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
-gain at -2 nA (mV/fC)          7.420   6.812    6.505   7.730   8.281    7.336        7.179        7.231
-gain at 0 nA (mV/fC)           7.411   6.809    6.512   7.691   8.271    7.334        7.138        7.226
-gain at +2 nA (mV/fC)          7.397   6.808    6.497   7.644   8.265    7.332        7.087        7.203
+gain at -2 nA (mV/fC)          8.608   7.861    7.484   9.012   9.721    8.843        8.092        8.495
+gain at 0 nA (mV/fC)           8.598   7.859    7.493   8.968   9.712    8.843        8.046        8.491
+gain at +2 nA (mV/fC)          8.583   7.858    7.476   8.914   9.707    8.842        7.989        8.465
 co at -2 nA (V)                0.478   0.420    0.424   0.534   0.532    0.438        0.518        0.429
 co at 0 nA (V)                 0.530   0.484    0.484   0.576   0.577    0.484        0.576        0.474
 co at +2 nA (V)                0.588   0.611    0.560   0.620   0.622    0.542        0.636        0.521
-decay after 1 fC (us)          6.57    9.55     9.45    4.75    4.56     5.82         7.65         5.04
-tenth against first (%)        99.73   99.20    99.27   100.12  99.96    99.79        99.65        99.95
-baseline shift (mV)            -0.50   -1.18    -1.01   -0.14   -0.14    -0.36        -0.72        -0.17
-highest co in the train (V)    0.683   0.657    0.633   0.735   0.743    0.662        0.710        0.632
-ENC, no leakage (e-)           270.6   231.1    336.4   305.0   209.7    225.7        309.7        329.1
-ENC, 1 nA (e-)                 271.5   231.9    337.0   306.2   210.9    226.3        311.2        329.9
-shot noise of 1 nA (e-)        35.4    37.7     39.4    32.9    31.4     31.7         39.2         33.5
+decay after 1 fC (us)          6.55    9.52     9.44    4.74    4.55     5.80         7.63         5.03
+tenth against first (%)        99.72   99.18    99.25   100.12  99.95    99.78        99.64        99.94
+baseline shift (mV)            -0.58   -1.37    -1.17   -0.16   -0.17    -0.42        -0.83        -0.21
+highest co in the train (V)    0.684   0.658    0.633   0.736   0.744    0.663        0.710        0.633
+ENC, no leakage (e-)           270.7   228.1    334.4   308.4   210.6    226.6        307.3        332.6
+ENC, 1 nA (e-)                 271.6   228.9    335.2   309.6   211.8    227.3        309.0        333.4
+shot noise of 1 nA (e-)        36.3    39.1     40.7    33.4    32.0     32.1         40.8         34.0
 =============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
 
-The baseline shift is negative, away from the signal: each pulse's CSA output decays with the feedback's time constant, and the differentiator turns that slow tail into a small undershoot that the next pulses sit on. The shot noise of 1 nA through this shaper is 35 e- at tt rather than the 48 e- of an ideal CR-RC of 200 ns, because the shaper has two integrating poles. Added in quadrature to 270.6 e- it would give 272.9 e-; the ENC at +1 nA is 271.5 e-, because at that operating point XT5 carries more of the tail and XT1 less, and the kit's model gives XT5 less noise there (a schematic noise summary at tt, from a scratch deck through ``signoff sim --schematic``, put XT5 at 4.6 % of the output noise power without leakage and 3.2 % with +1 nA). The ``low_feedback_limit`` fault draws the diode XT7 36 times wider, which lowers the tail, the feedback's current limit, to about 0.2 nA at tt; the channel then saturates at plus or minus 2 nA. After a charge of 200 fC of either sign, ten times the range, the CSA output was back at its level 380 us later at every corner (schematic transients of a scratch deck through ``signoff sim --schematic``); a charge of the signal's sign drains at no more than the tail current, 2.1 nA at ss_cold, so 200 fC needs at least 93 us there, and the output was still at 1.0 V 100 us after the charge.
+The baseline shift is negative, away from the signal: each pulse's CSA output decays with the feedback's time constant, and the differentiator turns that slow tail into a small undershoot that the next pulses sit on. The shot noise of 1 nA through this shaper is 36 e- at tt rather than the 48 e- of an ideal CR-RC of 200 ns, because the shaper has two integrating poles. Added in quadrature to 270.7 e- it would give 273.1 e-; the ENC at +1 nA is 271.6 e-, because at that operating point XT5 carries more of the tail and XT1 less, and the kit's model gives XT5 less noise there. Without leakage XT5 takes 5.0 % of the output noise power at tt (see "Noise"). The ``low_feedback_limit`` fault draws the diode XT7 36 times wider, which lowers the tail, the feedback's current limit, to about 0.2 nA at tt; the channel then saturates at plus or minus 2 nA. After a charge of 200 fC of either sign, ten times the range, the CSA output was back within 1.5 mV of its level 380 us later at every corner (``overload`` bench of ``signoff/csa_shaper_sky130_records.toml``, schematic transients by ``signoff sim --schematic`` on 24 December 2026). A charge of the signal's sign drains at no more than the tail current, 2.1 nA at ss_cold, so 200 fC needs at least 93 us there, and the output was still at 1.01 V 100 us after the charge.
 
 The measurements of these benches are compared with closed forms on ideal circuits in ``tests/test_measure_leakage.py``: the gain, decay time and peaking time of an ideal CSA with an ideal CR-RC shaper, the shot noise of 1 nA through that shaper, and the pulse amplitudes and baseline shift of a ten-pulse train, from the partial fractions of the CR-RC response to the CSA's decaying step.
+
+Wire resistance
+---------------
+
+CI extracts capacitance only. ``signoff/csa_shaper_sky130_rc.toml`` takes the same configuration with ``parasitics = "rc"``, which adds 16,777 wire resistors to the extracted netlist, and it was run by hand with ``signoff sim`` on 24 December 2026 at tt and at the worst corner and load of each row of the noise, pulse and stb benches. Its pulse bench runs under the name ``pulse_rc`` so that it may take longer. ``kisaro.bench.stb`` moves the terminals on every piece of the broken net (``NET__*``), because the fingers of one device land on different pieces; the wire resistance between those pieces is then left out at the break. The table sets the figures beside those of the CI run above.
+
+======================================  ==================  ============  ===============
+Figure                                  Corner and load     CI            Wire resistance
+======================================  ==================  ============  ===============
+enc (e- rms)                            tt, 1 pF            270.7         275.3
+enc (e- rms)                            tt, 0.2 pF          271.8         276.7
+enc (e- rms)                            ss_hot, 0.2 pF      335.9         340.2
+enc (e- rms)                            ss_hot, 1 pF        334.4         338.3
+gain (mV/fC)                            tt, 0.2 pF          8.566         8.542
+gain (mV/fC)                            tt, 2 pF            8.611         8.585
+gain (mV/fC)                            ss_hot, 0.2 pF      7.468         7.450
+peaking (ns)                            tt, 0.2 pF          193.0         193.6
+peaking (ns)                            tt, 2 pF            197.4         198.1
+peaking (ns)                            ff_cold, 0.2 pF     152.1         152.7
+peaking (ns)                            ss_hot, 2 pF        244.3         245.1
+peaking (ns)                            ff_highpass_hot,    244.3         245.1
+                                        2 pF
+inl (%)                                 ss_lowpass_cold,    0.521         0.511
+                                        2 pF
+amplifier phase margin (deg)            tt, 1 pF            69.7          69.6
+amplifier phase margin (deg)            ff_hot, 0.2 pF      64.9          64.8
+buffer phase margin (deg)               tt, 1 pF            60.8          60.9
+buffer phase margin (deg)               ff_highpass_hot,    56.7          56.9
+                                        2 pF
+======================================  ==================  ============  ===============
+
+Wire resistance raises the ENC by 4.6 e- at tt and by 4.3 e- at ss_hot with 0.2 pF, which leaves 9.8 e- of margin to the row's 350 e-. It lengthens the peaking time by 0.3 % to 0.4 %, which leaves 1.8 % of margin at the low end and 2.0 % at the high end, and lowers the gain by 0.3 % or less. The phase margins move by less than 0.2 degree. Each pulse run took about 80 minutes on a shared machine, against seconds without wire resistance. Three more pulse runs of the same command (ff_cold with 2 pF, ss_lowpass_cold with 0.2 pF and ff_highpass_hot with 0.2 pF) were stopped by hand to free the machine, because no row is worst there; they gave no figures.
 
 Resistor model check
 --------------------

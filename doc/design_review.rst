@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the project's first design review, the second review of the plan and the review of the first SKY130 layout. Each row gives the failing case, its severity, what the design does about it, and the test, run or pending row that checks it. Figures of the SKY130 channel come from the whole ``signoff run`` of CI unless a row says otherwise.
+This table follows the project's first design review, the second review of the plan, the review of the first SKY130 layout and the review of the repaired channel with its output load. Each row gives the failing case, its severity, what the design does about it, and the test, run or pending row that checks it. Figures of the SKY130 channel come from the whole ``signoff run`` of CI unless a row says otherwise.
 
 First review
 ------------
@@ -33,7 +33,7 @@ First review
    * - 4
      - A poly resistor with a MIM capacitor spreads the peaking time by 1.70 or more, more than the 150 ns to 250 ns window allows.
      - high
-     - Replaced by findings 8 and 9 of the review of the first layout, which found that xhigh_po looks noiseless and free of drift only in ngspice. Only the differentiator uses a MIM capacitor; both integrating poles use high_po with an NMOS capacitor or the fixed 1 pF load. No trim is used.
+     - Replaced by findings 8 and 9 of the review of the first layout, which found that xhigh_po looks noiseless and free of drift only in ngspice. The differentiator and the integrating capacitor in the amplifier's feedback use MIM; the pole behind the amplifier uses high_po with an NMOS capacitor (finding 9 of that review, and finding 14 of the review of the repaired channel). No trim is used.
      - The peaking row at the five corners and at the three crossing corners.
    * - 5
      - Every bench starts from an operating point, which finds the working state of a self-biased reference even without a start-up circuit.
@@ -104,22 +104,22 @@ Review of the first layout
    * - 9
      - No nominal peaking time fits the window when both the differentiator and the integrator use MIM capacitors.
      - high
-     - Only the differentiator's capacitor is MIM. The first integrating pole uses an NMOS capacitor biased at 0.84 V to 1.03 V, and a source follower separates it from the second pole, high_po into the 1 pF load. The resistor lengths are set from the extracted netlist; the peaking time spans 158.4 ns to 240.7 ns over the eight corners.
+     - Only the floating capacitors are MIM: the differentiator's and the integrating capacitor across the amplifier's gain resistor. The pole behind the amplifier uses an NMOS capacitor biased at 0.84 V to 1.03 V, and a buffer drives ``out`` (finding 14 below). The resistor lengths are set from the extracted netlist; the peaking time spans 152.1 ns to 244.3 ns over the eight corners with 0.2 pF to 2 pF.
      - The peaking row at the five locked corners and the three crossing corners in ``signoff run``.
    * - 10
      - The shaper resistors' real noise takes the ENC margin.
      - medium
-     - The differentiator is 1 pF of MIM with 158 um of 0.69 um high_po, and most of the input current comes through a resistor, which is quieter than the PMOS load. The ENC is at most 336.4 e- (ss_hot), which meets the 350 e- row. It misses the 300 e- aimed at for margin at the four 85 C corners: ss_hot (336.4 e-), ff_hot_lowvdd (329.1 e-), ff_highpass_hot (309.7 e-) and ff_hot (305.0 e-).
+     - The differentiator is 1 pF of MIM with 132 um of 0.69 um high_po, and most of the input current comes through a resistor, which is quieter than the PMOS load. The ENC is at most 335.9 e- (ss_hot with 0.2 pF), which meets the 350 e- row. It misses the 300 e- aimed at for margin at the four 85 C corners: ss_hot (334.4 e- with 1 pF), ff_hot_lowvdd (332.6 e-), ff_hot (308.4 e-) and ff_highpass_hot (307.3 e-).
      - The enc row at every corner; the per-device noise shares at tt in the channel document.
    * - 11
      - The shaper amplifier has too little phase margin, and nothing would catch a loss.
      - medium
-     - The amplifier is compensated by a 9 um by 9 um MIM capacitor with a nulling resistor, and a lead capacitor across the gain resistor cancels the pole at the virtual ground. The margin is 52.1 to 64.9 degrees over the eight corners on the extracted netlist.
+     - The amplifier is compensated by a 9 um by 9 um MIM capacitor with a nulling resistor, and a lead capacitor across the gain resistor cancels the pole at the virtual ground. The margin is 64.9 to 77.2 degrees over the eight corners and the three loads on the extracted netlist.
      - The ``stb`` bench and the ``phase_margin`` row with its ``[[goal]]``, both at least 50 degrees, and the ``half_cc_sky130`` fault, which fails the row.
    * - 12
      - The feedback saturates at about 0.5 nA, so detector leakage and high rates push the CSA out of its range.
      - medium
-     - The DC feedback is a current-limited transconductor of the Krummenacher type: a PMOS pair with a PTAT tail of 2.1 nA at ss_cold, whose slow side returns its current through a held NMOS mirror. It carries leakage of either sign up to the tail current, while its small-signal resistance keeps the CSA's decay at 28 to 42 peaking times. On the extracted netlist the gain moves by at most 0.72 % from -2 nA to +2 nA, the tenth of ten 20 fC charges at 50 kHz lies within 0.80 % of the first, and the ENC rose by 6 e- to 11 e- (336.4 e- at ss_hot). The start-up device XK1 is 16 um long and carries at most 3 pA with 2 nA of leakage (schematic run of a scratch deck, recorded in the channel document).
+     - The DC feedback is a current-limited transconductor of the Krummenacher type: a PMOS pair with a PTAT tail of 2.1 nA at ss_cold, whose slow side returns its current through a held NMOS mirror. It carries leakage of either sign up to the tail current, while its small-signal resistance keeps the CSA's decay at 28 to 42 peaking times. On the extracted netlist the gain moves by at most 0.72 % from -2 nA to +2 nA, the tenth of ten 20 fC charges at 50 kHz lies within 0.82 % of the first, and the feedback raised the ENC by 6 e- to 11 e- when it replaced the subthreshold device. The start-up device XK1 is 16 um long and carries at most 3.0 pA with 2 nA of leakage (``startup_device`` bench on the schematic, recorded in the channel document).
      - The ``leakage``, ``feedback`` and ``rate`` benches with the rows ``leakage_gain``, ``feedback_time`` and ``rate`` and their ``[[goal]]`` entries, and the ``low_feedback_limit_sky130`` fault, which fails ``leakage_gain``.
    * - 13
      - The PMOS cascode is close to the triode edge at a crossing.
@@ -131,3 +131,53 @@ Review of the first layout
      - low
      - The layout script reads every device's model, size and nets from the schematic netlist and keeps only the placement. ``make layout`` stops and names a device of the netlist without a place, a placed device that the netlist lacks, and a garbled netlist line.
      - ``tests/test_layout_netlist.py``, which runs Magic on the layout script with an added, a removed and a cut device and with a renamed net of the script's channel order, and the reader on a small two-cell netlist with sixteen kinds of garbled line; LVS in ``signoff run``.
+
+Review of the repaired channel and of the output load
+-----------------------------------------------------
+
+The figures come from the whole ``signoff run`` of 24 December 2026 on the extracted netlist, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test, run or pending row
+   * - 14
+     - The last integrating pole was the bench's ideal 1 pF load, so the gain and the peaking time moved with what the block drives, and 2 pF failed the gain row.
+     - high
+     - Every pole is set by a kit capacitor inside the block: XCD and XCL (MIM) and XC3 (NMOS capacitor), and a buffer with an active fall drives ``out``. At tt the gain is 8.57, 8.60 and 8.61 mV/fC and the peaking time 193.0, 194.7 and 197.4 ns with 0.2, 1 and 2 pF.
+     - The rows ``enc_load``, ``gain_load``, ``peaking_load`` and ``inl_load`` at 0.2 pF and 2 pF at every corner; ``load_peaking`` (1.35 %, at most 5 %) with its ``[[goal]]``; the ``no_buffer_sky130`` fault, which takes ``out`` from ``n3`` and fails ``load_peaking`` with 14.2 %; ``tests/test_measure_load.py``.
+   * - 15
+     - The input branch follows the supply, so a supply step reaches the output.
+     - medium
+     - None in this channel. The specification names no supply rejection; the datasheet is to give it.
+     - Pending row ``channel:cace:sky130``, under which the datasheet is still to be built.
+   * - 16
+     - The extraction holds no wire resistance.
+     - low
+     - CI keeps the capacitive extraction. The noise, pulse and stb benches were run once with ``parasitics = "rc"`` at tt and at the worst corner of each of their rows, outside CI, through ``signoff/csa_shaper_sky130_rc.toml``.
+     - The figures beside CI's in the channel document ("Wire resistance").
+   * - 17
+     - The worst ENC is at the smallest load, because the buffer's noise is bounded only by its gm over the load.
+     - high
+     - The MIM capacitor XCO (22 um by 22 um) at ``out`` bounds the buffer's noise bandwidth. The ENC at ss_hot is 335.9, 334.4 and 333.9 e- with 0.2, 1 and 2 pF, and the buffer takes 5.0 % of the output noise power at tt.
+     - The ``enc`` row and ``enc_load`` at 0.2 pF and 2 pF at every corner; the ``noise_shares`` bench of ``signoff/csa_shaper_sky130_records.toml``.
+   * - 18
+     - A plain follower still puts the load into the peaking time.
+     - high
+     - The buffer's sink is coupled to the follower's drain by XCX, a local loop of 9 dB to 13 dB in its flat band that divides the output resistance and gives an active fall. The loop's phase margin is 56.7 to 69.8 degrees over the corners and loads.
+     - ``load_peaking`` and ``peaking_load``; the ``stb_buffer`` bench with the row ``buffer_margin`` and its ``[[goal]]``; a hand value of the loop gain at tt in the ``buffer_op`` bench (12.15 dB against 11.30 dB by ``stb_buffer`` on the schematic).
+   * - 19
+     - An NMOS capacitor at the output's level is not flat over a pulse.
+     - high
+     - XC3 sits at ``n3``, the amplifier output's level of 0.84 V to 1.03 V, and moves by 2.3 % to 6.6 % at the bottom of a 20 fC pulse (``mos_cap`` bench on the schematic). The output's level carries no capacitor but the MIM capacitor XCO.
+     - The ``peaking``, ``peaking_load``, ``inl`` and ``inl_load`` rows; the INL is at most 0.52 % (ss_lowpass_cold, 2 pF).
+   * - 20
+     - A follower slews at 2 pF on the cold slow corners.
+     - medium
+     - The sink's current rises on the falling edge through XCX. The buffer carries 2.89 uA at ss_cold and 3.93 uA at ss_lowpass_cold (``buffer_op`` bench on the schematic), and the INL with 2 pF is 0.18 % at ss_cold and 0.52 % at ss_lowpass_cold. The power at ff_hot is 87.6 uW.
+     - ``inl_load`` at 2 pF at every corner; the ``power`` row.
