@@ -45,14 +45,14 @@ At DC the net current into the input is the current of XT5 less that of XT1, whi
 Shaper
 ------
 
-The peaking time of an RC shaper moves with its resistors and capacitors. The kit's corner files set the sheet resistance of high_po to 325 ohm/sq, 13.8 % higher at the high passive corner and 14.8 % lower at the low one, and the MIM capacitance to 2 fF/um2, 11.5 % higher and 11 % lower. high_po also drifts by about +3 % at 85 C and -3 % at -40 C. A time constant of high_po and MIM therefore spans about 1.78 between ff_highpass_hot and ss_lowpass_cold, more than the 250/150 = 1.667 that the peaking row allows, while one of high_po and an NMOS capacitor, which moves only with its gate oxide, spans about 1.42. The shaper uses MIM only where the capacitor floats: the differentiator and the integrating capacitor across the amplifier's gain resistor. The pole behind the amplifier uses an NMOS capacitor at the level of the amplifier's output. With one of its three time constants on an NMOS capacitor, the peaking time spans 152.1 ns to 244.3 ns over the eight corners and both loads on the extracted netlist, a ratio of 1.61 (1.64 on the schematic), inside the row's window but with little margin at either end.
+The peaking time of an RC shaper moves with its resistors and capacitors. The kit's corner files set the sheet resistance of high_po to 325 ohm/sq, 13.8 % higher at the high passive corner and 14.8 % lower at the low one, and the MIM capacitance to 2 fF/um2, 11.5 % higher and 11 % lower. high_po also drifts by about +3 % at 85 C and -3 % at -40 C. A time constant of high_po and MIM therefore spans about 1.78 between ff_highpass_hot and ss_lowpass_cold, more than the 250/150 = 1.667 that the peaking row allows, while one of high_po and an NMOS capacitor, which moves only with its gate oxide, spans about 1.42. The shaper uses MIM only where the capacitor floats: the differentiator and the integrating capacitor across the amplifier's gain resistor. The pole behind the amplifier uses an NMOS capacitor at the level of the amplifier's output. With one of its three time constants on an NMOS capacitor, the peaking time spans 152.1 ns to 244.3 ns over the eight corners and both loads on the extracted netlist, a ratio of 1.61, inside the row's window but with little margin at either end. On the schematic, without the extraction's additions, it spans 129.9 ns to 211.7 ns, a ratio of 1.63 (``signoff sim --schematic`` of the pulse bench at every corner with 0.2 pF and 2 pF, 24 December 2026).
 
 .. figure:: views/sky130/shaper.svg
    :width: 100%
 
    Shaper cell ``shaper.sch``: differentiator, shaping amplifier with its integrating capacitor, integrating pole and output buffer, with the reference divider below.
 
-The signal path is as follows. The time constants are hand values at tt from the drawn sizes.
+The signal path is as follows. The time constants are computed at tt from the drawn sizes and the kit's typical sheet values.
 
 - XCD (22 um by 22 um MIM, top plate on ``nd``) and XR1 (0.69 um high_po, 132 um, about 62 kOhm) differentiate the CSA output into the virtual ground ``ny`` of the shaper amplifier, with about 62 ns.
 - XR2 (0.35 um high_po, 380 um, about 353 kOhm) sets the gain against XR1, and the MIM capacitor XCL (7 um by 7 um, about 0.1 pF) across it forms the first integrating pole, about 37 ns, inside the amplifier's feedback.
@@ -63,9 +63,9 @@ The first integrating pole sits in the amplifier's feedback so that ``nl`` carri
 
 The amplifier's reference ``vref`` is 0.78 of vdd, from the divider XRA, XRB1 and XRB2 (0.35 um high_po, 220 um, 350 um and 430 um), decoupled by the MOS capacitor XCR. The tap between XRB1 and XRB2, 0.43 of vdd, is the CSA feedback's reference ``vfb``. The amplifier is an NMOS pair (XO1, XO2, 10 um by 1 um) with the PMOS mirror XO3 and XO4, a tail of 6.2 uA (XO5A, XO5B), a PMOS second stage XO6 (32 um by 1 um) and an NMOS sink of 7.0 uA (XO7A, XO7B). The sink must pull ``nl`` down at the pulse's slope without slewing. The amplifier is compensated by the MIM capacitor XCC (9 um by 9 um) in series with XRZ (1.41 um high_po, 40 um).
 
-The resistor lengths are set from the extracted netlist. The extracted layout puts every resistor segment's head resistance and the wiring capacitance on top of the schematic values, which lengthens the peaking time at tt by 17 %. The schematic's own peaking time at tt with 1 pF is therefore 166.9 ns (``signoff sim`` of the ``load`` bench with ``--schematic``), against 194.7 ns extracted.
+The resistor lengths are set from the extracted netlist. The extracted layout puts every resistor segment's head resistance and the wiring capacitance on top of the schematic values, which lengthens the peaking time at tt by 17 %. The schematic's own peaking time at tt with 1 pF is therefore 166.9 ns (``signoff sim`` of the ``load`` bench with ``--schematic``, 24 December 2026), against 194.7 ns extracted in the sign-off run.
 
-The NMOS capacitor XC3 sits at the amplifier output's level, 0.84 V at the 1.08 V corners to 1.03 V at 1.32 V, where it is in strong inversion. The ``mos_cap`` bench of ``signoff/csa_shaper_sky130_records.toml`` reads its gate capacitance during a 20 fC pulse (schematic, 24 December 2026). At rest it is 872 fF (ss_hot) to 907 fF (ff_cold), and 892 fF at tt, against 998 fF by hand for the oxide alone (120 um2 at 8.32 fF/um2 from the model's 4.148 nm); the model's inversion capacitance lies below the oxide's, as it should. At the bottom of the pulse, where ``n3`` has fallen by 0.20 V to 0.25 V, it is 3.6 % lower at tt, and 2.3 % (ff_highpass_hot) to 6.6 % (ss_lowpass_cold) lower over the corners.
+The NMOS capacitor XC3 sits at the amplifier output's level, 0.84 V at the 1.08 V corners to 1.03 V at 1.32 V, where it is in strong inversion. The ``mos_cap`` bench of ``signoff/csa_shaper_sky130_records.toml`` reads its gate capacitance during a 20 fC pulse (schematic, 24 December 2026). At rest it is 872 fF (ss_hot) to 907 fF (ff_cold), and 892 fF at tt, against 998 fF computed for the oxide alone (120 um2 at 8.32 fF/um2 from the model's 4.148 nm); the model's inversion capacitance lies below the oxide's, as it should. At the bottom of the pulse, where ``n3`` has fallen by 0.20 V to 0.25 V, it is 3.6 % lower at tt, and 2.3 % (ff_highpass_hot) to 6.6 % (ss_lowpass_cold) lower over the corners.
 
 Output buffer
 -------------
@@ -74,7 +74,7 @@ The buffer is an NMOS source follower with an active fall. The follower XF (nfet
 
 The ``buffer_op`` bench of ``signoff/csa_shaper_sky130_records.toml`` gives the buffer's operating point (schematic, 24 December 2026). It carries 4.18 uA at tt, from 2.89 uA at ss_cold to 5.70 uA at ff_hot, and XF keeps at least 0.32 V from drain to source (ff_hot_lowvdd). An NMOS follower puts ``out`` about a threshold below ``n3``, from 0.29 V at ss_lowpass_cold to 0.59 V at ff_highpass_hot. At ss_lowpass_cold a 20 fC pulse takes ``out`` down to about 0.11 V, where the sink keeps only about 0.11 V from drain to source, and the INL there rises from 0.11 % with 0.2 pF to 0.52 % with 2 pF, the highest of every corner and load.
 
-The local loop is a band-pass one, because XCX and XRG, with the sink's gate capacitance of 622 fF at tt, pass it only above about 120 kHz. In its flat band the loop gain is the sink's gm times the resistance at ``x`` times the divider of XCX onto the sink's gate. At the tt operating point, with 100.2 uS, 70.6 kOhm and 1.12 pF against 0.62 pF, this hand value is 12.15 dB (``buffer_op``). The ``stb_buffer`` bench breaks the loop at the sink's gate and sweeps from 300 kHz, inside the flat band. On the schematic at tt it gives 11.30 dB at 300 kHz, where the high-pass still takes about 0.6 dB. The loop also crosses unit gain near 30 kHz on the high-pass's slope, where a first-order high-pass leads by about 75 degrees, so that crossing has more margin than the one near 9 MHz that the row judges.
+The local loop is a band-pass one, because XCX and XRG, with the sink's gate capacitance of 622 fF at tt, pass it only above about 120 kHz. In its flat band the loop gain is the sink's gm times the resistance at ``x`` times the divider of XCX onto the sink's gate. At the tt operating point, with 100.2 uS, 70.6 kOhm and 1.12 pF against 0.62 pF, this closed form gives 12.15 dB (``buffer_op``). The ``stb_buffer`` bench breaks the loop at the sink's gate and sweeps from 300 kHz, inside the flat band. On the schematic at tt it gives 11.30 dB at 300 kHz, where the high-pass still takes about 0.6 dB. The loop also crosses unit gain near 30 kHz on the high-pass's slope, where a first-order high-pass leads by about 75 degrees, so that crossing has more margin than the one near 9 MHz that the row judges.
 
 With the buffer, the peaking time at tt on the extracted netlist moves by -0.9 % with 0.2 pF and by +1.4 % with 2 pF against 1 pF (193.0 ns, 194.7 ns and 197.4 ns, ``load`` bench, row ``load_peaking``). The ``no_buffer_sky130`` fault removes the buffer and takes ``out`` from ``n3``, and the change then is 14.2 %, which fails the row. The buffer takes 5.0 % of the output noise power at tt, 3.5 % of it in XF (see "Noise").
 
@@ -230,7 +230,7 @@ The measurements of these benches are compared with closed forms on ideal circui
 Wire resistance
 ---------------
 
-CI extracts capacitance only. ``signoff/csa_shaper_sky130_rc.toml`` takes the same configuration with ``parasitics = "rc"``, which adds 16,777 wire resistors to the extracted netlist, and it was run by hand with ``signoff sim`` on 24 December 2026 at tt and at the worst corner and load of each row of the noise, pulse and stb benches. Its pulse bench runs under the name ``pulse_rc`` so that it may take longer. ``kisaro.bench.stb`` moves the terminals on every piece of the broken net (``NET__*``), because the fingers of one device land on different pieces; the wire resistance between those pieces is then left out at the break. The table sets the figures beside those of the CI run above.
+CI extracts capacitance only. ``signoff/csa_shaper_sky130_rc.toml`` takes the same configuration with ``parasitics = "rc"``, which adds 16,777 wire resistors to the extracted netlist, and it was run with ``signoff sim``, outside CI, on 24 December 2026 at tt and at the worst corner and load of each row of the noise, pulse and stb benches. Its pulse bench runs under the name ``pulse_rc`` so that it may take longer. ``kisaro.bench.stb`` moves the terminals on every piece of the broken net (``NET__*``), because the fingers of one device land on different pieces; the wire resistance between those pieces is then left out at the break. The table sets the figures beside those of the CI run above.
 
 ======================================  ==================  ============  ===============
 Figure                                  Corner and load     CI            Wire resistance
@@ -257,7 +257,7 @@ buffer phase margin (deg)               ff_highpass_hot,    56.7          56.9
                                         2 pF
 ======================================  ==================  ============  ===============
 
-Wire resistance raises the ENC by 4.6 e- at tt and by 4.3 e- at ss_hot with 0.2 pF, which leaves 9.8 e- of margin to the row's 350 e-. It lengthens the peaking time by 0.3 % to 0.4 %, which leaves 1.8 % of margin at the low end and 2.0 % at the high end, and lowers the gain by 0.3 % or less. The phase margins move by less than 0.2 degree. Each pulse run took about 80 minutes on a shared machine, against seconds without wire resistance. Three more pulse runs of the same command (ff_cold with 2 pF, ss_lowpass_cold with 0.2 pF and ff_highpass_hot with 0.2 pF) were stopped by hand to free the machine, because no row is worst there; they gave no figures.
+Wire resistance raises the ENC by 4.6 e- at tt and by 4.3 e- at ss_hot with 0.2 pF, which leaves 9.8 e- of margin to the row's 350 e-. It lengthens the peaking time by 0.3 % to 0.4 %, which leaves 1.8 % of margin at the low end and 2.0 % at the high end, and lowers the gain by 0.3 % or less. The phase margins move by less than 0.2 degree. Each pulse run took about 80 minutes on a shared machine, against seconds without wire resistance. Three more pulse runs of the same command (ff_cold with 2 pF, ss_lowpass_cold with 0.2 pF and ff_highpass_hot with 0.2 pF) were ended before they finished, to free the machine, because no row is worst there; they gave no figures.
 
 Resistor model check
 --------------------

@@ -170,7 +170,7 @@ The figures come from the whole ``signoff run`` of 24 December 2026 on the extra
      - A plain follower still puts the load into the peaking time.
      - high
      - The buffer's sink is coupled to the follower's drain by XCX, a local loop of 9 dB to 13 dB in its flat band that divides the output resistance and gives an active fall. The loop's phase margin is 56.7 to 69.8 degrees over the corners and loads.
-     - ``load_peaking`` and ``peaking_load``; the ``stb_buffer`` bench with the row ``buffer_margin`` and its ``[[goal]]``; a hand value of the loop gain at tt in the ``buffer_op`` bench (12.15 dB against 11.30 dB by ``stb_buffer`` on the schematic).
+     - ``load_peaking`` and ``peaking_load``; the ``stb_buffer`` bench with the row ``buffer_margin`` and its ``[[goal]]``; a closed-form value of the loop gain at tt in the ``buffer_op`` bench (12.15 dB against 11.30 dB by ``stb_buffer`` on the schematic).
    * - 19
      - An NMOS capacitor at the output's level is not flat over a pulse.
      - high

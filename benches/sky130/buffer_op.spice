@@ -17,7 +17,7 @@ let g_v = v(xdut.xsh.g)
 let n3_v = v(xdut.xsh.n3)
 let out_v = v(out)
 
-* local loop gain in its flat band by hand: the sink's gm, times the drain
+* closed-form local loop gain in its flat band: the sink's gm, times the drain
 * resistance (XRX's voltage over its current, with the follower's own output
 * conductance in parallel), times the divider of XCX onto the sink's gate.
 * 1.12 pF is XCX, 22 um by 22 um at 2 fF/um2 with 0.19 fF/um of edge.
@@ -27,7 +27,7 @@ let rx = (v(vdd) - v(xdut.xsh.x)) / @m.xdut.xsh.xf.msky130_fd_pr__nfet_01v8_lvt[
 let rx_kohm = rx / 1e3
 let r_drain = 1 / (1 / rx + @m.xdut.xsh.xf.msky130_fd_pr__nfet_01v8_lvt[gds])
 let divider = 1.12e-12 / (1.12e-12 + cgg_sink_ff * 1e-15)
-let loop_hand_db = 20 * log10(gm_sink_us * 1e-6 * r_drain * divider)
-print buffer_ua x_v g_v n3_v out_v gm_sink_us cgg_sink_ff rx_kohm loop_hand_db
+let loop_closed_form_db = 20 * log10(gm_sink_us * 1e-6 * r_drain * divider)
+print buffer_ua x_v g_v n3_v out_v gm_sink_us cgg_sink_ff rx_kohm loop_closed_form_db
 .endc
 .end

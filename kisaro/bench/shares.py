@@ -6,11 +6,14 @@ import re
 import sys
 from pathlib import Path
 
+from kisaro.spice import NUMBER
+
 SUM_TOLERANCE = 1e-3
 BENCH_INSTANCE = "xdut"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
+# A value may also be nan or inf, which read_summary rejects with its own message
 SUMMARY_LINE = re.compile(
-    rf"onoise_total(?:[._](?P<name>\S+))?\s*=\s*(?P<value>{NUMBER})", re.IGNORECASE
+    rf"onoise_total(?:[._](?P<name>\S+))?\s*=\s*(?P<value>{NUMBER.pattern}|[-+]?nan|[-+]?inf)",
+    re.IGNORECASE,
 )
 FIGURE_NAME = re.compile(r"[a-z0-9_]+")
 

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from kisaro.spice import SpiceError, run
+from kisaro.spice import NUMBER, SpiceError, run
 
 TERMINALS = {"d": 0, "g": 1, "s": 2}
 PROBE = "vstb_probe"
@@ -169,7 +169,8 @@ def read_template(path):
     return lines[0], body
 
 
-PARAM_VALUE = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?[a-zA-Z]*")
+# A number as ngspice reads it, with its scale suffix
+PARAM_VALUE = re.compile(NUMBER.pattern + "[a-zA-Z]*")
 
 
 def set_params(body, params):

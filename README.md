@@ -34,7 +34,7 @@ The second installs the Python environment in `build/venv` and passes the tests:
 
 `signoff run signoff/csa_shaper_sky130.toml` checks DRC, LVS and extraction, then runs the `op`, `pulse`, `noise`, `mc`, `startup`, `stb`, `stb_buffer`, `load`, `leakage`, `feedback` and `rate` benches at every corner on the extracted netlist. Every deck takes the output load from its parameter `cload`, 1 pF unless a row sets it, and rows of the project's own repeat the specification's ENC, gain, peaking and INL limits with 0.2 pF and 2 pF. The `load` bench gives the change of the peaking time with 0.2 pF and 2 pF against 1 pF at tt. The last three put a DC current of -2 nA to +2 nA on the input, measure the CSA's decay time and the ENC with 1 nA of leakage, and send ten 20 fC charges at 50 kHz; the specification names neither leakage nor rate, so their rows are the project's own. The `stb` bench is a command, `python3 -m kisaro.bench.stb`, that breaks the shaper amplifier's loop at the gates of its input pair and gives the phase margin by voltage and current injection; `stb_buffer` breaks the output buffer's local loop at the gate of its sink in the same way. Only a last line of `SIGNOFF PASS` means that the channel is signed off. `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, with its reason. The specification's limits are in `signoff/csa_shaper_sky130.limits.toml`, a locked copy that is never edited.
 
-`signoff/csa_shaper_sky130_records.toml` holds the benches behind figures of the channel document that no row holds: the CSA headroom with leakage, the start-up device's current and charge, the recovery from 200 fC, the noise share of each device and the pole capacitor's change during a pulse. They name devices of the schematic, so run them with `signoff sim signoff/csa_shaper_sky130_records.toml BENCH --schematic`; they are not part of the sign-off run. `signoff/csa_shaper_sky130_rc.toml` is the same configuration with wire resistance in the extraction; a pulse run there takes over an hour per corner, so it is run by hand with `signoff sim` and its figures stand in the channel document.
+`signoff/csa_shaper_sky130_records.toml` holds the benches behind figures of the channel document that no row holds: the CSA headroom with leakage, the start-up device's current and charge, the recovery from 200 fC, the noise share of each device and the pole capacitor's change during a pulse. They name devices of the schematic, so run them with `signoff sim signoff/csa_shaper_sky130_records.toml BENCH --schematic`; they are not part of the sign-off run. `signoff/csa_shaper_sky130_rc.toml` is the same configuration with wire resistance in the extraction; a pulse run there takes over an hour per corner, so it is run with `signoff sim` outside the sign-off run, and its figures stand in the channel document.
 
 ## Changing the circuit
 
