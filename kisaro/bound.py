@@ -8,6 +8,7 @@ PULSE_WIDTH = 10e-9
 BAND = (1e3, 1e9)
 BOUND_BAND = (1.0, 1e11)
 POINTS_PER_DECADE = 40
+FLAT_TOLERANCE = 0.01
 
 
 def frequencies(band, points_per_decade=POINTS_PER_DECADE):
@@ -39,10 +40,31 @@ def matched_filter_enc(spectrum, frequency, width=PULSE_WIDTH):
     one-sided spectrum is 1 / (4 integral |P|^2 / Sn df over f > 0). The grid's lowest
     frequency must be low enough that the spectrum is flat below it.
     """
+    return matched_filter_span(spectrum, frequency, None, width)[0]
+
+
+def matched_filter_span(spectrum, frequency, parallel, width=PULSE_WIDTH):
+    """The bound, and the least it can be whatever the spectrum does below the grid.
+
+    Below the grid's lowest frequency the bound takes the spectrum as flat at its value
+    there. Every other term of the input noise rises with frequency, so the spectrum below
+    lies between that value and the flat parallel noise; with the parallel noise alone below
+    the grid, the bound is the least it can be. Without parallel noise that least is zero.
+    """
     ratio = pulse_spectrum(frequency, width) / spectrum
-    below = ratio[..., 0] * frequency[0]
-    information = 4 * (integrate(ratio, frequency) + below)
-    return 1 / np.sqrt(information) / CHARGE
+    inside = integrate(ratio, frequency)
+    held = 1 / np.sqrt(4 * (inside + ratio[..., 0] * frequency[0])) / CHARGE
+    if parallel is None:
+        return held, None
+    with np.errstate(divide="ignore"):
+        floor = pulse_spectrum(frequency[0], width) / np.asarray(parallel, dtype=float)
+    least = 1 / np.sqrt(4 * (inside + floor * frequency[0])) / CHARGE
+    return held, least
+
+
+def decided(held, least):
+    """Whether the grid's lowest frequency leaves the bound within FLAT_TOLERANCE."""
+    return least >= (1 - FLAT_TOLERANCE) * held
 
 
 def shaping_time(peaking_time, width=PULSE_WIDTH):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kisaro import model, spice, sweep
+from kisaro import bound, model, spice, sweep
 from kisaro.fit import RUNS, reference
 
 CHECK_STEP = 0.0005
@@ -111,10 +111,10 @@ def size(fit, kit, power, front, tpeak, points=sweep.GRID_POINTS, rho_range=None
     drawn_device = sweep.device_at(fit["lengths"], drawn["length_um"] * 1e-6, front.temperature)
     drawn_width = drawn["width_um"] * 1e-6
     drawn_rho = float(model.rho_from_current(drawn_device, drain_current, drawn_width))
-    mfb, crrc = sweep.enc(drawn_device, np.array([drawn_rho]), drain_current,
-                          np.array([drawn_width]), front, tpeak)
-    drawn.update(rho=round(drawn_rho, 5), enc_mfb_e=round(float(mfb[0]), 2),
-                 enc_crrc_e=round(float(crrc[0]), 2))
+    found = sweep.enc(drawn_device, np.array([drawn_rho]), drain_current,
+                      np.array([drawn_width]), front, tpeak)
+    drawn.update(rho=round(drawn_rho, 5), enc_mfb_e=round(float(found["mfb"][0]), 2),
+                 enc_crrc_e=round(float(found["crrc"][0]), 2))
     report = {
         "notice": NOTICE.format(kit=kit.name),
         "kit": kit.name, "model": kit.model,
@@ -137,8 +137,12 @@ def size(fit, kit, power, front, tpeak, points=sweep.GRID_POINTS, rho_range=None
                     "length_um": round(length * 1e6, 4), **transistor_figures,
                     "enc_mfb_e": round(float(result.enc_mfb[index]), 2),
                     "enc_crrc_e": round(float(result.enc_crrc[index]), 2),
+                    "enc_least_e": round(float(result.enc_least[index]), 2),
                     "efficiency": round(float(result.enc_mfb[index] / result.enc_crrc[index]),
                                         4)},
+        "lowest_frequency": {"frequency_hz": bound.BOUND_BAND[0],
+                             "parallel_a2_hz": float(f"{result.parallel:.4g}"),
+                             "flicker_a2_hz": float(f"{result.flicker_low[index]:.4g}")},
         "drawn": drawn,
     }
     if run_check:

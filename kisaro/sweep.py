@@ -28,6 +28,9 @@ class Sweep:
     length: np.ndarray
     enc_mfb: np.ndarray
     enc_crrc: np.ndarray
+    enc_least: np.ndarray
+    flicker_low: np.ndarray
+    parallel: float
     dropped: dict = field(default_factory=dict)
 
     @property
@@ -82,21 +85,27 @@ def length_for(lengths, drain_current, rho, width):
 # Noise of every point
 
 def enc(device, rho, drain_current, width, front, tpeak):
-    """ENC_mfb and ENC_crrc in electrons for arrays of points, in chunks."""
+    """ENC_mfb, ENC_crrc and the least ENC_mfb in electrons for arrays of points, in chunks,
+    with the 1/f term at the bound's lowest frequency."""
+    # The least bound takes the 1/f term as falling below the grid, as it does for af < 2
+    if np.any(np.asarray(device.af) >= 2):
+        raise SweepError(f"a flicker exponent af of {np.max(device.af):.3g} is not below 2, "
+                         "so the bound's least value below its grid is not known")
     mfb_grid = bound.frequencies(bound.BOUND_BAND)
     band_grid = bound.frequencies(bound.BAND)
-    mfb = np.empty(rho.shape)
-    crrc = np.empty(rho.shape)
+    found = {key: np.empty(rho.shape) for key in ("mfb", "crrc", "least", "flicker")}
     for start in range(0, rho.size, CHUNK):
         part = slice(start, start + CHUNK)
         piece = model.Device(**{name: column(value, part) for name, value in vars(device).items()})
         transistor = noise.Transistor.at_bias(piece, column(rho, part), drain_current,
                                               column(width, part))
-        mfb[part] = bound.matched_filter_enc(noise.input_current(transistor, front, mfb_grid),
-                                             mfb_grid)
-        crrc[part] = bound.crrc_enc(noise.input_current(transistor, front, band_grid),
-                                    band_grid, tpeak)
-    return mfb, crrc
+        terms = noise.terms(transistor, front, mfb_grid)
+        found["mfb"][part], found["least"][part] = bound.matched_filter_span(
+            sum(terms.values()), mfb_grid, front.parallel_noise())
+        found["flicker"][part] = terms["flicker"][..., 0]
+        found["crrc"][part] = bound.crrc_enc(noise.input_current(transistor, front, band_grid),
+                                             band_grid, tpeak)
+    return found
 
 
 def column(value, part):
@@ -121,10 +130,12 @@ def run(fit, kit, power, front, tpeak, rho_range=RHO_RANGE, width_range=None,
     rho_axis = np.geomspace(*rho_range, points)
     width_axis = np.geomspace(*width_range, points)
     rho, width = (grid.ravel() for grid in np.meshgrid(rho_axis, width_axis, indexing="ij"))
-    length, dropped, mfb, crrc = evaluate(fit, kit, power / kit.vsupply, rho, width, front, tpeak)
+    length, dropped, found = evaluate(fit, kit, power / kit.vsupply, rho, width, front, tpeak)
     shape = (points, points)
     return Sweep(rho=rho.reshape(shape), width=width.reshape(shape), length=length.reshape(shape),
-                 enc_mfb=mfb.reshape(shape), enc_crrc=crrc.reshape(shape),
+                 enc_mfb=found["mfb"].reshape(shape), enc_crrc=found["crrc"].reshape(shape),
+                 enc_least=found["least"].reshape(shape),
+                 flicker_low=found["flicker"].reshape(shape), parallel=front.parallel_noise(),
                  dropped={reason: dropped[reason].reshape(shape) for reason in REASONS})
 
 
@@ -141,8 +152,7 @@ def evaluate(fit, kit, drain_current, rho, width, front, tpeak):
     dropped["valid"] = (rho < low) | (rho > high) | (density < span[0]) | (density > span[1])
     dropped["headroom"] = ~has_headroom(fit, kit, length, drain_current, width)
     device = device_at(lengths, length, front.temperature)
-    mfb, crrc = enc(device, rho, drain_current, width, front, tpeak)
-    return length, dropped, mfb, crrc
+    return length, dropped, enc(device, rho, drain_current, width, front, tpeak)
 
 
 def has_headroom(fit, kit, length, drain_current, width):
@@ -182,7 +192,34 @@ def optimum(result):
         raise SweepError(
             f"the optimum lies on an edge of the {edge} grid (rho {result.rho[index]:.4g}, "
             f"W {result.width[index] * 1e6:.4g} um), so the true optimum is outside the grid")
+    undecided_check(result, index)
     return index, binding(result, index)
+
+
+def undecided_check(result, index):
+    """Fail where the bound's lowest frequency could move the optimum.
+
+    A kept point whose spectrum is not flat at that frequency has a bound that lies anywhere
+    between its least and its reported value. When such a point is the optimum, or could
+    beat it, the optimum is set by the integration limit and not by the device.
+    """
+    kept = result.kept
+    undecided = kept & ~bound.decided(result.enc_mfb, result.enc_least)
+    rivals = undecided & (result.enc_least < result.enc_mfb[index])
+    if not (undecided[index] or rivals.any()):
+        return
+    if not undecided[index]:
+        index = np.unravel_index(np.argmin(np.where(rivals, result.enc_least, np.inf)),
+                                 rivals.shape)
+    low = bound.BOUND_BAND[0]
+    raise SweepError(
+        f"the matched filter bound is not decided at {low:g} Hz, the lowest frequency of its "
+        f"grid: at rho {result.rho[index]:.4g}, W {result.width[index] * 1e6:.4g} um the "
+        f"parallel noise is {result.parallel:.3g} A^2/Hz and the 1/f term "
+        f"{result.flicker_low[index]:.3g} A^2/Hz there, so the bound lies anywhere from "
+        f"{result.enc_least[index]:.3g} e- to {result.enc_mfb[index]:.3g} e-; give the "
+        f"detector leakage (--leakage) or the feedback element's noise (--feedback-current, "
+        f"or leave it out for the resistor)")
 
 
 def binding(result, index):

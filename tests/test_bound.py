@@ -68,3 +68,29 @@ def test_crrc_integral_over_the_band_leaves_little_out():
     band = bound.frequencies(bound.BAND)
     inside = bound.crrc_enc(white(band), band, 200e-9)
     assert inside == pytest.approx(bound.crrc_enc(white(WIDE), WIDE, 200e-9), rel=0.01)
+
+
+# The bound's lowest frequency
+
+def test_least_bound_of_a_flat_grid_by_closed_form():
+    # Flat 1e-30 A^2/Hz on 1 Hz to 1 kHz, 1e-31 of it parallel: the information is
+    # 4 (999 / 1e-30 + 1 / 1e-30) held and 4 (999 / 1e-30 + 1 / 1e-31) at least
+    grid = bound.frequencies((1.0, 1e3))
+    held, least = bound.matched_filter_span(np.full(len(grid), 1e-30), grid, 1e-31, width=1e-15)
+    expected_held = 1 / math.sqrt(4 * 1000 / 1e-30) / CHARGE
+    expected_least = 1 / math.sqrt(4 * (999 / 1e-30 + 1 / 1e-31)) / CHARGE
+    print(f"* held {held:.4f} e- ({expected_held:.4f}), least {least:.4f} e- "
+          f"({expected_least:.4f})")
+    assert held == pytest.approx(expected_held, rel=1e-4)
+    assert least == pytest.approx(expected_least, rel=1e-4)
+
+
+def test_without_parallel_noise_the_least_bound_is_zero():
+    _, least = bound.matched_filter_span(white(WIDE) - PARALLEL**2, WIDE, 0.0)
+    assert least == 0
+
+
+@pytest.mark.parametrize("least, expected", [(99.01, True), (98.99, False)])
+def test_decided_just_each_side_of_the_tolerance(least, expected):
+    print(f"* least bound {least} e- under a bound of 100 e-: decided {expected}")
+    assert bound.decided(100.0, least) == expected

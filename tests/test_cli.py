@@ -12,6 +12,7 @@ from kisaro import size, units
 
 ROOT = Path(__file__).resolve().parents[1]
 BAD_ARGUMENTS = ROOT / "tests" / "cases" / "kisaro" / "bad_arguments.txt"
+FLAT_BOUND = ROOT / "tests" / "cases" / "kisaro" / "flat_bound.txt"
 GOOD = ["size", "--kit", "sky130", "--power", "42u", "--cdet", "2p", "--tpeak", "200n",
         "--no-check"]
 
@@ -22,22 +23,32 @@ def run_kisaro(arguments):
                           capture_output=True, text=True, timeout=120)
 
 
-def bad_lines():
+def case_lines(path):
     cases = []
-    for line in BAD_ARGUMENTS.read_text().splitlines():
+    for line in path.read_text().splitlines():
         if line.strip() and not line.startswith("#"):
             code, arguments, text = (part.strip() for part in line.split(" | "))
             cases.append(pytest.param(int(code), shlex.split(arguments), text, id=arguments))
     return cases
 
 
-@pytest.mark.parametrize("code, arguments, text", bad_lines())
+@pytest.mark.parametrize("code, arguments, text", case_lines(BAD_ARGUMENTS))
 def test_bad_arguments(code, arguments, text):
     result = run_kisaro(arguments)
     print(f"* exit {result.returncode}: {result.stderr.strip().splitlines()[-1]}")
     assert result.returncode == code, result.stderr
     assert text in result.stderr
     assert "enc_mfb" not in result.stdout
+
+
+@pytest.mark.parametrize("code, arguments, text", case_lines(FLAT_BOUND))
+def test_bound_decided_at_its_lowest_frequency(code, arguments, text):
+    result = run_kisaro(arguments)
+    output = result.stdout if code == 0 else result.stderr
+    print(f"* exit {result.returncode}: {output.strip().splitlines()[-1]}")
+    assert result.returncode == code, result.stderr
+    assert text in output
+    assert ("enc_mfb = " in result.stdout) == (code == 0)
 
 
 def test_good_run_prints_the_enc():

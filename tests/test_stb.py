@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from kisaro.bench.stb import StbError, break_loop, loop_gain, phase_margin, read_complex, set_params
+from kisaro.bench.stb import StbError, break_loop, loop_gain, phase_margin, read_complex
+from kisaro.spice import SpiceError, set_params
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "stb"
@@ -20,16 +21,22 @@ R_GATE, C_GATE = 200e3, 0.5e-12
 R_OUT, C_OUT = 100e3, 2e-12
 R_FEEDBACK, R_INPUT = 300e3, 100e3
 
+# Coupling capacitor of tests/cases/stb/loop_coupled.spice
+C_COUPLING = 10e-12
 
-def return_ratio(frequency):
-    """Return ratio of the transconductance, by nodal analysis of the two nodes."""
+
+def return_ratio(frequency, coupling=None):
+    """Return ratio of the transconductance, by nodal analysis of the two nodes.
+
+    With a coupling capacitance, the capacitor is in series with the feedback resistor.
+    """
     s = 2j * math.pi * frequency
-    out = 1 / R_OUT + s * C_OUT + 1 / R_FEEDBACK
-    joint = 1 / R_INPUT + 1 / R_GATE + s * C_GATE + 1 / R_FEEDBACK
-    coupling = 1 / R_FEEDBACK
-    # Solve [out -c; -c joint] [vo vj] = [-gm 0]
-    determinant = out * joint - coupling * coupling
-    joint_voltage = -GM * coupling / determinant
+    feedback = 1 / R_FEEDBACK if coupling is None else 1 / (R_FEEDBACK + 1 / (s * coupling))
+    out = 1 / R_OUT + s * C_OUT + feedback
+    joint = 1 / R_INPUT + 1 / R_GATE + s * C_GATE + feedback
+    # Solve [out -feedback; -feedback joint] [vo vj] = [-gm 0]
+    determinant = out * joint - feedback * feedback
+    joint_voltage = -GM * feedback / determinant
     return -joint_voltage
 
 
@@ -43,6 +50,28 @@ def closed_form_margin():
         phase += step - 360 * round(step / 360)
         if abs(gain) <= 1:
             return 180 + phase, frequency, 20 * math.log10(abs(return_ratio(1e3)))
+
+
+def unity_crossing(ratio, low, high):
+    """Frequency between low and high where the ratio's magnitude passes 1, by bisection in log f."""
+    above = abs(ratio(low)) > 1
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if (abs(ratio(middle)) > 1) == above:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def coupled_crossings():
+    """Both crossings of the coupled loop, with the margin 180 - |phase| at each."""
+    def ratio(frequency):
+        return return_ratio(frequency, C_COUPLING)
+
+    peak = max((10 ** (k / 200) for k in range(1801)), key=lambda frequency: abs(ratio(frequency)))
+    crossings = [unity_crossing(ratio, 1, peak), unity_crossing(ratio, peak, 1e9)]
+    return [(f, 180 - abs(math.degrees(cmath.phase(ratio(f))))) for f in crossings]
 
 
 def run_stb(tmp_path, fixture, net, top="loop_dut", netlist="loop.spice", *extra, model="nfet"):
@@ -71,6 +100,23 @@ def test_margin_matches_closed_form(tmp_path):
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
     assert figures["ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.02)
     assert figures["loop_db"] == pytest.approx(low_db, abs=0.05)
+
+
+def test_coupled_loop_gives_both_crossings_from_1_hz(tmp_path):
+    expected = coupled_crossings()
+    for f, margin in expected:
+        print(f"* closed form: {margin:.2f} deg at {f / 1e3:.3f} kHz")
+    result, figures = run_stb(tmp_path, "fixture.spice", "j", "loop_dut",
+                              "loop_coupled.spice", "--start", "1")
+    assert result.returncode == 0, result.stderr
+    assert figures["crossings"] == 2
+    for k, (f, margin) in enumerate(expected, 1):
+        print(f"* crossing {k}: {figures[f'margin_{k}_deg']:.2f} deg "
+              f"at {figures[f'crossing_{k}_khz']:.3f} kHz")
+        assert figures[f"crossing_{k}_khz"] == pytest.approx(f / 1e3, rel=0.02)
+        assert figures[f"margin_{k}_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["pm_deg"] == pytest.approx(min(margin for _, margin in expected), abs=0.5)
+    assert figures["ugf_mhz"] == pytest.approx(expected[-1][0] / 1e6, rel=0.02)
 
 
 def test_break_at_the_output_gives_the_same_loop(tmp_path):
@@ -176,42 +222,92 @@ def test_break_reads_quoted_parameters_with_spaces():
 
 def test_instance_without_a_model_fails():
     text = ".subckt amp a b vss\nXO1 a l=1\n.ends\n"
-    with pytest.raises(StbError, match="without nets and a model"):
+    with pytest.raises(SpiceError, match="without nets and a model"):
         break_loop(text, "amp", "b", "nfet", "g", "forward", 1, 0)
 
 
 # Figures from the loop gain
 
-def test_least_margin_over_crossings_in_both_orders():
-    def polar(magnitude, degrees):
-        return cmath.rect(magnitude, math.radians(degrees))
+def polar(magnitude, degrees):
+    return cmath.rect(magnitude, math.radians(degrees))
 
-    frequency = [1e3, 1e4, 1e5, 1e6, 1e7]
-    worst_first = [10, polar(2, -140), polar(0.5, -140), polar(2, -90), polar(0.5, -90)]
-    worst_last = [10, polar(2, -90), polar(0.5, -90), polar(2, -140), polar(0.5, -140)]
+
+def test_least_margin_over_crossings_in_both_orders():
+    frequency = [1e2, 1e3, 1e4, 1e5, 1e6, 1e7]
+    worst_first = [10, 10, polar(2, -140), polar(0.5, -140), polar(2, -90), polar(0.5, -90)]
+    worst_last = [10, 10, polar(2, -90), polar(0.5, -90), polar(2, -140), polar(0.5, -140)]
     for gains, at in ((worst_first, math.sqrt(1e4 * 1e5)), (worst_last, math.sqrt(1e6 * 1e7))):
-        margin, crossing = phase_margin(frequency, gains)
+        print(f"* least margin of three crossings at {at:g} Hz")
+        margin, crossing, crossings = phase_margin(frequency, gains)
         assert margin == pytest.approx(40)
         assert crossing == pytest.approx(at)
+        assert len(crossings) == 3
+
+
+@pytest.mark.parametrize("low_lead, high_lag, least, at", [
+    pytest.param(140, -110, 40, math.sqrt(1e1 * 1e2), id="low crossing worse"),
+    pytest.param(110, -140, 40, math.sqrt(1e4 * 1e5), id="high crossing worse"),
+])
+def test_band_pass_loop_takes_the_worse_of_its_two_crossings(low_lead, high_lag, least, at):
+    print(f"* band-pass loop, lead {low_lead} deg low and lag {high_lag} deg high")
+    frequency = [1e1, 1e2, 1e3, 1e4, 1e5]
+    gains = [polar(0.5, low_lead), polar(2, low_lead), 10, polar(2, high_lag), polar(0.5, high_lag)]
+    margin, crossing, crossings = phase_margin(frequency, gains)
+    assert margin == pytest.approx(least)
+    assert crossing == pytest.approx(at)
+    expected = [(math.sqrt(1e1 * 1e2), 180 - low_lead), (math.sqrt(1e4 * 1e5), 180 + high_lag)]
+    assert len(crossings) == 2
+    for found, (f, crossing_margin) in zip(crossings, expected):
+        assert found == (pytest.approx(f), pytest.approx(crossing_margin))
 
 
 def test_margin_just_below_and_above_a_value():
-    frequency = [1e3, 1e4, 1e5]
+    frequency = [1e2, 1e3, 1e4, 1e5]
     for phase, expected in ((-130.5, 49.5), (-129.5, 50.5)):
-        gains = [10, cmath.rect(1, math.radians(phase)), cmath.rect(0.1, math.radians(phase))]
-        margin, crossing = phase_margin(frequency, gains)
+        print(f"* crossing at {phase} deg gives {expected} deg")
+        gains = [10, 10, polar(1, phase), polar(0.1, phase)]
+        margin, crossing, crossings = phase_margin(frequency, gains)
         assert margin == pytest.approx(expected, abs=1e-6)
         assert crossing == pytest.approx(1e4)
+        assert len(crossings) == 1
 
 
 @pytest.mark.parametrize("gains, message", [
-    ([0.5, 0.2, 0.1], "not above 1"),
-    ([10, 5, 2], "stays above 1"),
-    ([-10, -5, -0.5], "not that of negative feedback"),
+    pytest.param([0.5, 0.2, 0.1], "no crossing of unit loop gain", id="below 1 everywhere"),
+    pytest.param([10, 2, 0.5], "below the sweep's start", id="falling at the first point"),
+    pytest.param([10, 5, 2], "stays above 1 up to", id="above 1 at the last point"),
+    pytest.param([10, 5, 1], "stays above 1 up to", id="exactly 1 at the last point"),
+    pytest.param([-10, -5, -0.5], "not that of negative feedback", id="positive feedback"),
 ])
 def test_undecidable_loop_gain_fails(gains, message):
+    print(f"* loop gain {gains} fails with '{message}'")
     with pytest.raises(StbError, match=message):
         phase_margin([1e3, 1e4, 1e5], gains)
+
+
+def test_sweep_shorter_than_a_decade_above_1_fails():
+    print("* loop gain above 1 at the start of a sweep of less than a decade")
+    with pytest.raises(StbError, match="shorter than a decade"):
+        phase_margin([1e3, 2e3, 5e3], [10, 10, 0.5])
+
+
+@pytest.mark.parametrize("change_db, phase, passes", [
+    pytest.param(0.9, 0, True, id="0.9 dB"),
+    pytest.param(1.1, 0, False, id="1.1 dB"),
+    pytest.param(0, 9, True, id="9 deg"),
+    pytest.param(0, 11, False, id="11 deg"),
+])
+def test_flat_start_just_inside_and_outside_its_limits(change_db, phase, passes):
+    print(f"* first decade moving by {change_db} dB and {phase} deg "
+          f"{'passes' if passes else 'fails'}")
+    frequency = [1e3, 3e3, 1e4, 1e5, 1e6]
+    gains = [10, 10, polar(10 * 10 ** (-change_db / 20), -phase), polar(0.5, -100), polar(0.1, -120)]
+    if passes:
+        _, _, crossings = phase_margin(frequency, gains)
+        assert len(crossings) == 1
+    else:
+        with pytest.raises(StbError, match="may lie below the sweep's start"):
+            phase_margin(frequency, gains)
 
 
 def test_zero_injection_fails():
@@ -252,10 +348,10 @@ def test_param_replaces_the_template_value():
     ("cout=2p", "sets cout on 0 .param lines"),
 ])
 def test_garbled_or_unknown_param_fails(item, message):
-    with pytest.raises(StbError, match=message):
+    with pytest.raises(SpiceError, match=message):
         set_params([".param cload=1p", "CLOAD out vss {cload}"], [item])
 
 
 def test_param_set_twice_in_the_template_fails():
-    with pytest.raises(StbError, match="on 2 .param lines"):
+    with pytest.raises(SpiceError, match="on 2 .param lines"):
         set_params([".param cload=1p", ".param cload=2p"], ["cload=0.2p"])

@@ -21,8 +21,11 @@ def kit_with(section, key, value):
     return kits.Kit(KIT.name, settings)
 
 
-def grid(scores, **dropped_points):
-    """A 5 x 5 sweep with the given ENC_mfb and the points each reason dropped."""
+def grid(scores, least=None, **dropped_points):
+    """A 5 x 5 sweep with the given ENC_mfb and the points each reason dropped.
+
+    The least bound equals ENC_mfb, so that every point is decided, unless given.
+    """
     rho, width = np.meshgrid(np.geomspace(0.01, 1, 5), np.geomspace(1e-6, 1e-4, 5),
                              indexing="ij")
     dropped = {reason: np.zeros((5, 5), bool) for reason in sweep.REASONS}
@@ -31,7 +34,8 @@ def grid(scores, **dropped_points):
             dropped[reason][point] = True
     return sweep.Sweep(rho=rho, width=width, length=np.full((5, 5), 1e-6),
                        enc_mfb=np.array(scores, float), enc_crrc=2 * np.array(scores, float),
-                       dropped=dropped)
+                       enc_least=np.array(scores if least is None else least, float),
+                       flicker_low=np.full((5, 5), 6e-35), parallel=3.2e-35, dropped=dropped)
 
 
 def scores_with(*points):
@@ -50,7 +54,7 @@ def width_for(length, rho, current=CURRENT):
 
 
 def evaluate(kit, rho, width, current=CURRENT):
-    length, dropped, _, _ = sweep.evaluate(FIT, kit, current, np.atleast_1d(rho),
+    length, dropped, _ = sweep.evaluate(FIT, kit, current, np.atleast_1d(rho),
                                            np.atleast_1d(width), FRONT, TPEAK)
     return length, dropped
 
@@ -88,6 +92,62 @@ def test_optimum_one_step_inside_the_edge_holds(point):
     index, _ = sweep.optimum(grid(scores_with((point, 50.0))))
     print(f"* least ENC at {point}, one step inside the edge: optimum at {position(index)}")
     assert position(index) == point
+
+
+# Points where the bound's lowest frequency decides the ENC
+
+def test_decided_points_keep_the_optimum():
+    scores = scores_with(((2, 2), 50.0))
+    least = scores * (1 - 0.99 * 0.01)
+    index, _ = sweep.optimum(grid(scores, least))
+    print(f"* every least bound 0.99 % below ENC_mfb: optimum at {position(index)}")
+    assert position(index) == (2, 2)
+
+
+def test_undecided_optimum_fails():
+    scores = scores_with(((2, 2), 50.0))
+    least = scores.copy()
+    least[2, 2] = 50.0 * (1 - 1.01 * 0.01)
+    print("* least bound at the optimum 1.01 % below its ENC_mfb")
+    with pytest.raises(sweep.SweepError, match=r"not decided at 1 Hz.*rho 0\.1, W 10 um"):
+        sweep.optimum(grid(scores, least))
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 40.0), (40.0, 30.0)])
+def test_undecided_rival_below_the_optimum_fails(first, second):
+    scores = scores_with(((2, 2), 50.0))
+    least = scores.copy()
+    least[1, 3], least[3, 1] = first, second
+    rho = "0.03162" if first < second else "0.3162"
+    print(f"* rivals with least bounds {first:g} e- and {second:g} e- beside an optimum of "
+          f"50 e-: the message names the one at rho {rho}")
+    with pytest.raises(sweep.SweepError, match=f"rho {rho}.* from {min(first, second):g} e-"):
+        sweep.optimum(grid(scores, least))
+
+
+def test_undecided_point_that_cannot_beat_the_optimum_passes():
+    scores = scores_with(((2, 2), 50.0), ((1, 3), 80.0))
+    least = scores.copy()
+    least[1, 3] = 51.0
+    index, _ = sweep.optimum(grid(scores, least))
+    print(f"* an undecided point whose least bound is 51 e- beside 50 e-: optimum at "
+          f"{position(index)}")
+    assert position(index) == (2, 2)
+
+
+@pytest.mark.parametrize("af, fails", [(1.99, False), (2.01, True)])
+def test_flicker_exponent_just_each_side_of_2(af, fails):
+    lengths = copy.deepcopy(FIT["lengths"])
+    for entry in lengths:
+        entry["af"] = af
+    device = sweep.device_at(lengths, 0.25e-6)
+    rho, width = np.array([0.08]), np.array([110e-6])
+    print(f"* af {af}: {'fails' if fails else 'passes'}")
+    if fails:
+        with pytest.raises(sweep.SweepError, match="not below 2"):
+            sweep.enc(device, rho, CURRENT, width, FRONT, TPEAK)
+    else:
+        assert sweep.enc(device, rho, CURRENT, width, FRONT, TPEAK)["mfb"][0] > 0
 
 
 # Bounds that hold the optimum

@@ -4,18 +4,19 @@ import argparse
 import cmath
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
-from kisaro.spice import NUMBER, SpiceError, run
+from kisaro.spice import SpiceError, instance_nets, read_template, run, set_params
 
 TERMINALS = {"d": 0, "g": 1, "s": 2}
 PROBE = "vstb_probe"
 INJECT = "istb_probe"
 SUFFIX = "_stb"
 PIECE = "__"
-LOW_FREQUENCY_PHASE = 90.0
+PEAK_PHASE = 90.0
+FLAT_DB = 1.0
+FLAT_DEGREES = 10.0
 
 
 class StbError(Exception):
@@ -57,23 +58,6 @@ def subcircuits(lines):
     if name is not None:
         raise StbError(f"subcircuit {name} has no .ends")
     return found
-
-
-def instance_nets(line):
-    """Nets and model of an X or M line: the words before the first parameter.
-
-    Parameters may hold quoted expressions with spaces (xschem writes
-    ad='int((nf+1)/2) * W/nf * 0.29'), so everything from the first word with
-    an equals sign on is dropped.
-    """
-    words = line.split()
-    for index, word in enumerate(words):
-        if "=" in word:
-            words = words[:index]
-            break
-    if len(words) < 3:
-        raise StbError(f"instance line without nets and a model: {line.strip()}")
-    return words[1:-1], words[-1].lower()
 
 
 def instances(lines, span):
@@ -156,42 +140,6 @@ def break_loop(text, top, path, model, terminal, moved, voltage, current):
 
 # Simulation
 
-def read_template(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise StbError(f"{path}: cannot read ({error.strerror})") from None
-    body = [line for line in lines[1:] if line.strip().lower() not in (".end", "")]
-    if not lines or not lines[0].startswith("*"):
-        raise StbError(f"{path}: the first line must be a title line starting with '*'")
-    if any(line.strip().lower().startswith(".control") for line in body):
-        raise StbError(f"{path}: the template must hold no .control block")
-    return lines[0], body
-
-
-# A number as ngspice reads it, with its scale suffix
-PARAM_VALUE = re.compile(NUMBER.pattern + "[a-zA-Z]*")
-
-
-def set_params(body, params):
-    """Give the template's own .param lines the values of --param NAME=VALUE.
-
-    A name that the template does not define on exactly one .param line of its own is an
-    error, so that a mistyped name cannot leave the template's value in place.
-    """
-    body = list(body)
-    for item in params:
-        name, sep, value = (part.strip() for part in item.partition("="))
-        if not sep or not re.fullmatch(r"[A-Za-z_]\w*", name) or not PARAM_VALUE.fullmatch(value):
-            raise StbError(f"--param '{item}' is not NAME=NUMBER")
-        line = re.compile(rf"\.param\s+{re.escape(name)}\s*=\s*\S+", re.IGNORECASE)
-        found = [k for k, text in enumerate(body) if line.fullmatch(text.strip())]
-        if len(found) != 1:
-            raise StbError(f"the template sets {name} on {len(found)} .param lines of its own, not 1")
-        body[found[0]] = f".param {name}={value}"
-    return body
-
-
 def write_deck(folder, name, title, header, netlist, body, sweep, vectors):
     data = folder / f"{name}.dat"
     deck = [title, f".include {header}", netlist, *body, ".control",
@@ -253,41 +201,69 @@ def loop_gain(voltage_run, current_run):
     return gains
 
 
-def unwrapped_phase(gains):
-    phases = [math.degrees(cmath.phase(gains[0]))]
-    for gain in gains[1:]:
-        step = math.degrees(cmath.phase(gain)) - phases[-1]
-        step -= 360 * round(step / 360)
-        phases.append(phases[-1] + step)
+def unwrapped_phase(gains, anchor):
+    """Phase in degrees, unwrapped in both directions from the anchor's phase in (-180, 180]."""
+    phases = [math.degrees(cmath.phase(gain)) for gain in gains]
+    if phases[anchor] <= -180:
+        phases[anchor] += 360
+    for order in (range(anchor + 1, len(gains)), range(anchor - 1, -1, -1)):
+        previous = anchor
+        for k in order:
+            step = phases[k] - phases[previous]
+            phases[k] = phases[previous] + step - 360 * round(step / 360)
+            previous = k
     return phases
 
 
+def check_flat_start(frequency, magnitude, phases):
+    """Fail unless the loop gain holds its DC value over the sweep's first decade."""
+    # Allow a part in a million at the decade's end, since ngspice rounds its sweep points
+    decade = 10 * frequency[0]
+    if frequency[-1] < decade * (1 - 1e-6):
+        raise StbError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz is not below 1 "
+                       f"and the sweep to {frequency[-1]:g} Hz is shorter than a decade, "
+                       "so its flatness cannot be judged")
+    first = [k for k in range(len(frequency)) if frequency[k] <= decade * (1 + 1e-6)]
+    low, high = min(magnitude[k] for k in first), max(magnitude[k] for k in first)
+    change = 20 * math.log10(high / low) if low > 0 else math.inf
+    swing = max(abs(phases[k]) for k in first)
+    if change >= FLAT_DB or swing > FLAT_DEGREES:
+        raise StbError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz is not below 1 and "
+                       f"moves by {change:.2f} dB and up to {swing:.1f} deg over the first decade, "
+                       "so a crossing may lie below the sweep's start; the sweep must start lower")
+
+
 def phase_margin(frequency, gains):
-    """Least phase margin over every crossing of unit loop gain, with its frequency."""
+    """Least phase margin over every crossing of unit loop gain, its frequency and every crossing."""
     if len(frequency) != len(gains) or len(frequency) < 2:
         raise StbError("frequency and loop gain differ in length or hold fewer than 2 points")
     magnitude = [abs(gain) for gain in gains]
-    if not magnitude[0] > 1:
-        raise StbError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz is not above 1")
-    phases = unwrapped_phase(gains)
-    if abs(phases[0]) > LOW_FREQUENCY_PHASE:
-        raise StbError(f"loop gain phase {phases[0]:.1f} deg at {frequency[0]:g} Hz "
-                       "is not that of negative feedback")
+    peak = max(range(len(gains)), key=magnitude.__getitem__)
+    if not magnitude[peak] > 1:
+        raise StbError(f"greatest loop gain {magnitude[peak]:.3g} at {frequency[peak]:g} Hz "
+                       "is not above 1, so there is no crossing of unit loop gain")
+    phases = unwrapped_phase(gains, peak)
+    if abs(phases[peak]) > PEAK_PHASE:
+        raise StbError(f"loop gain phase {phases[peak]:.1f} deg at its greatest, at "
+                       f"{frequency[peak]:g} Hz, is not that of negative feedback")
+    if magnitude[-1] >= 1:
+        raise StbError(f"loop gain stays above 1 up to {frequency[-1]:g} Hz")
+    if magnitude[0] >= 1:
+        check_flat_start(frequency, magnitude, phases)
 
     # Interpolate each crossing in log frequency and log magnitude
     crossings = []
     for k in range(len(gains) - 1):
         m1, m2 = magnitude[k], magnitude[k + 1]
-        if (m1 - 1) * (m2 - 1) > 0 or m1 == m2:
+        if (m1 >= 1) == (m2 >= 1):
             continue
         weight = math.log(m1) / (math.log(m1) - math.log(m2)) if m1 > 0 and m2 > 0 else 0.5
         f = math.exp(math.log(frequency[k]) + weight * (math.log(frequency[k + 1])
                                                         - math.log(frequency[k])))
         phase = phases[k] + weight * (phases[k + 1] - phases[k])
-        crossings.append((180 + phase, f))
-    if not crossings:
-        raise StbError(f"loop gain stays above 1 up to {frequency[-1]:g} Hz")
-    return min(crossings)
+        crossings.append((f, 180 - abs(phase)))
+    least = min(crossings, key=lambda crossing: crossing[1])
+    return least[1], least[0], crossings
 
 
 def measure(arguments):
@@ -318,9 +294,14 @@ def measure(arguments):
     # Find the margin
     frequency = runs[0][0]
     gains = loop_gain(runs[0][1], runs[1][1])
-    margin, crossing = phase_margin(frequency, gains)
-    return {"pm_deg": margin, "ugf_mhz": crossing / 1e6,
-            "loop_db": 20 * math.log10(abs(gains[0]))}
+    margin, _, crossings = phase_margin(frequency, gains)
+    figures = {"pm_deg": margin, "ugf_mhz": crossings[-1][0] / 1e6,
+               "loop_db": 20 * math.log10(max(abs(gain) for gain in gains)),
+               "crossings": len(crossings)}
+    for k, (crossing, crossing_margin) in enumerate(crossings, 1):
+        figures[f"crossing_{k}_khz"] = crossing / 1e3
+        figures[f"margin_{k}_deg"] = crossing_margin
+    return figures
 
 
 # Command line
