@@ -18,8 +18,11 @@ $(VENV)/installed: pyproject.toml
 
 KITS := sky130 sg13g2
 SIZE_ARGS := --power 42u --cdet 2p --tpeak 200n
+# The SKY130 channel's input branch (32.4 uA at tt), its feedback capacitor and the
+# shot-noise current of its feedback devices that kisaro predict gives at tt
+SKY130_SIZING_ARGS := --power 38.8u --cdet 2p --tpeak 200n --cf 117f --feedback-current 3.3n
 
-.PHONY: all netlist views layout signoff test fit size clean
+.PHONY: all netlist views layout signoff test fit size sizing clean
 all: netlist layout
 
 netlist: netlist-sky130
@@ -54,6 +57,10 @@ size: $(VENV)/installed
 			--map build/$$kit/enc_map.png || exit 1; \
 		cp build/$$kit/enc_map.png doc/figures/enc_map_$$kit.png; \
 	done
+
+# Size the SKY130 channel's input device; writes design/sky130/sizing.json
+sizing: $(VENV)/installed
+	$(VENV)/bin/kisaro size --kit sky130 $(SKY130_SIZING_ARGS) --write
 
 clean:
 	rm -rf build

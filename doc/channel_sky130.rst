@@ -25,7 +25,7 @@ The figures in this document are the sheets themselves, drawn by ``make views`` 
 Charge-sensitive amplifier
 --------------------------
 
-The CSA is a single cascoded common-source stage. The input device is an nfet_01v8_lvt of W = 120 um and L = 0.25 um, drawn as two instances of 60 um with 6 fingers each (XM1A, XM1B). At tt it carries 32.4 uA, with gm/Id = 23.6 per volt, in weak to moderate inversion.
+The CSA is a single cascoded common-source stage. The input device is an nfet_01v8_lvt of W = 101.75 um and L = 0.25 um, drawn as two instances of 50.875 um with 5 fingers each (XM1A, XM1B), the size that ``kisaro size`` gives for this channel and writes into ``design/sky130/sizing.json`` (see "Input device sized by Kisaro"). At tt it carries 32.4 uA, in weak to moderate inversion.
 
 .. figure:: views/sky130/csa.svg
    :width: 100%
@@ -45,7 +45,7 @@ At DC the net current into the input is the current of XT5 less that of XT1, whi
 Shaper
 ------
 
-The peaking time of an RC shaper moves with its resistors and capacitors. The kit's corner files set the sheet resistance of high_po to 325 ohm/sq, 13.8 % higher at the high passive corner and 14.8 % lower at the low one, and the MIM capacitance to 2 fF/um2, 11.5 % higher and 11 % lower. high_po also drifts by about +3 % at 85 C and -3 % at -40 C. A time constant of high_po and MIM therefore spans about 1.78 between ff_highpass_hot and ss_lowpass_cold, more than the 250/150 = 1.667 that the peaking row allows, while one of high_po and an NMOS capacitor, which moves only with its gate oxide, spans about 1.42. The shaper uses MIM only where the capacitor floats: the differentiator and the integrating capacitor across the amplifier's gain resistor. The pole behind the amplifier uses an NMOS capacitor at the level of the amplifier's output. With one of its three time constants on an NMOS capacitor, the peaking time spans 152.1 ns to 244.3 ns over the eight corners and both loads on the extracted netlist, a ratio of 1.61, inside the row's window but with little margin at either end. On the schematic, without the extraction's additions, it spans 129.9 ns to 211.7 ns, a ratio of 1.63 (``signoff sim --schematic`` of the pulse bench at every corner with 0.2 pF and 2 pF, 24 December 2026).
+The peaking time of an RC shaper moves with its resistors and capacitors. The kit's corner files set the sheet resistance of high_po to 325 ohm/sq, 13.8 % higher at the high passive corner and 14.8 % lower at the low one, and the MIM capacitance to 2 fF/um2, 11.5 % higher and 11 % lower. high_po also drifts by about +3 % at 85 C and -3 % at -40 C. A time constant of high_po and MIM therefore spans about 1.78 between ff_highpass_hot and ss_lowpass_cold, more than the 250/150 = 1.667 that the peaking row allows, while one of high_po and an NMOS capacitor, which moves only with its gate oxide, spans about 1.42. The shaper uses MIM only where the capacitor floats: the differentiator and the integrating capacitor across the amplifier's gain resistor. The pole behind the amplifier uses an NMOS capacitor at the level of the amplifier's output. With one of its three time constants on an NMOS capacitor, the peaking time spans 151.7 ns to 243.9 ns over the eight corners and both loads on the extracted netlist (sign-off run with Kisaro's input device), a ratio of 1.61, inside the row's window but with little margin at either end. On the schematic, without the extraction's additions, it spanned 129.9 ns to 211.7 ns, a ratio of 1.63, with the first 120 um input device (``signoff sim --schematic`` of the pulse bench at every corner with 0.2 pF and 2 pF, 24 December 2026).
 
 .. figure:: views/sky130/shaper.svg
    :width: 100%
@@ -63,7 +63,7 @@ The first integrating pole sits in the amplifier's feedback so that ``nl`` carri
 
 The amplifier's reference ``vref`` is 0.78 of vdd, from the divider XRA, XRB1 and XRB2 (0.35 um high_po, 220 um, 350 um and 430 um), decoupled by the MOS capacitor XCR. The tap between XRB1 and XRB2, 0.43 of vdd, is the CSA feedback's reference ``vfb``. The amplifier is an NMOS pair (XO1, XO2, 10 um by 1 um) with the PMOS mirror XO3 and XO4, a tail of 6.2 uA (XO5A, XO5B), a PMOS second stage XO6 (32 um by 1 um) and an NMOS sink of 7.0 uA (XO7A, XO7B). The sink must pull ``nl`` down at the pulse's slope without slewing. The amplifier is compensated by the MIM capacitor XCC (9 um by 9 um) in series with XRZ (1.41 um high_po, 40 um).
 
-The resistor lengths are set from the extracted netlist. The extracted layout puts every resistor segment's head resistance and the wiring capacitance on top of the schematic values, which lengthens the peaking time at tt by 17 %. The schematic's own peaking time at tt with 1 pF is therefore 166.9 ns (``signoff sim`` of the ``load`` bench with ``--schematic``, 24 December 2026), against 194.7 ns extracted in the sign-off run.
+The resistor lengths are set from the extracted netlist. The extracted layout puts every resistor segment's head resistance and the wiring capacitance on top of the schematic values, which lengthens the peaking time at tt by 17 %. The schematic's own peaking time at tt with 1 pF is therefore 166.9 ns (``signoff sim`` of the ``load`` bench with ``--schematic``, 24 December 2026), against 194.8 ns extracted in the sign-off run of the same layout.
 
 The NMOS capacitor XC3 sits at the amplifier output's level, 0.84 V at the 1.08 V corners to 1.03 V at 1.32 V, where it is in strong inversion. The ``mos_cap`` bench of ``signoff/csa_shaper_sky130_records.toml`` reads its gate capacitance during a 20 fC pulse (schematic, 24 December 2026). At rest it is 872 fF (ss_hot) to 907 fF (ff_cold), and 892 fF at tt, against 998 fF computed for the oxide alone (120 um2 at 8.32 fF/um2 from the model's 4.148 nm); the model's inversion capacitance lies below the oxide's, as it should. At the bottom of the pulse, where ``n3`` has fallen by 0.20 V to 0.25 V, it is 3.6 % lower at tt, and 2.3 % (ff_highpass_hot) to 6.6 % (ss_lowpass_cold) lower over the corners.
 
@@ -74,59 +74,98 @@ The buffer is an NMOS source follower with an active fall. The follower XF (nfet
 
 The ``buffer_op`` bench of ``signoff/csa_shaper_sky130_records.toml`` gives the buffer's operating point (schematic, 24 December 2026). It carries 4.18 uA at tt, from 2.89 uA at ss_cold to 5.70 uA at ff_hot, and XF keeps at least 0.32 V from drain to source (ff_hot_lowvdd). An NMOS follower puts ``out`` about a threshold below ``n3``, from 0.29 V at ss_lowpass_cold to 0.59 V at ff_highpass_hot. At ss_lowpass_cold a 20 fC pulse takes ``out`` down to about 0.11 V, where the sink keeps only about 0.11 V from drain to source, and the INL there rises from 0.11 % with 0.2 pF to 0.52 % with 2 pF, the highest of every corner and load.
 
-The local loop is a band-pass one, because XCX and XRG, with the sink's gate capacitance of 622 fF at tt, pass it only above about 120 kHz. In its flat band the loop gain is the sink's gm times the resistance at ``x`` times the divider of XCX onto the sink's gate. At the tt operating point, with 100.2 uS, 70.6 kOhm and 1.12 pF against 0.62 pF, this closed form gives 12.15 dB (``buffer_op``). The ``stb_buffer`` bench breaks the loop at the sink's gate and sweeps from 300 kHz, inside the flat band. On the schematic at tt it gives 11.30 dB at 300 kHz, where the high-pass still takes about 0.6 dB. The loop also crosses unit gain near 30 kHz on the high-pass's slope, where a first-order high-pass leads by about 75 degrees, so that crossing has more margin than the one near 9 MHz that the row judges.
+The local loop is a band-pass one, because XCX and XRG, with the sink's gate capacitance of 622 fF at tt, pass it only above about 120 kHz. In its flat band the loop gain is the sink's gm times the resistance at ``x`` times the divider of XCX onto the sink's gate. At the tt operating point, with 100.2 uS, 70.6 kOhm and 1.12 pF against 0.62 pF, this closed form gives 12.15 dB (``buffer_op``). The ``stb_buffer`` bench breaks the loop at the sink's gate and sweeps from 1 Hz, so it sees both crossings of unit gain. On the schematic at tt with 1 pF (``signoff sim --schematic`` of 24 December 2026) its greatest loop gain is 11.82 dB, near 1 MHz. The loop rises through unit gain at 25.8 kHz on the high-pass's slope with a margin of 105.9 degrees, and falls through it at 11.3 MHz with 55.9 degrees. A first-order high-pass of 12.15 dB in its flat band and a corner of 120 kHz puts the low crossing at 120 kHz / sqrt(4.05^2 - 1) = 30.6 kHz with a lead of 75.7 degrees, a margin of 104.3 degrees. The ``buffer_margin`` row takes the lesser margin of the two crossings at each corner and load, which is the high crossing everywhere (see "Stability").
 
-With the buffer, the peaking time at tt on the extracted netlist moves by -0.9 % with 0.2 pF and by +1.4 % with 2 pF against 1 pF (193.0 ns, 194.7 ns and 197.4 ns, ``load`` bench, row ``load_peaking``). The ``no_buffer_sky130`` fault removes the buffer and takes ``out`` from ``n3``, and the change then is 14.2 %, which fails the row. The buffer takes 5.0 % of the output noise power at tt, 3.5 % of it in XF (see "Noise").
+With the buffer, the peaking time at tt on the extracted netlist moves by -0.9 % with 0.2 pF and by +1.3 % with 2 pF against 1 pF (192.6 ns, 194.3 ns and 196.9 ns, ``load`` bench, row ``load_peaking``). The ``no_buffer_sky130`` fault removes the buffer and takes ``out`` from ``n3``, and the change then is 14.1 %, which fails the row. The buffer takes 5.0 % of the output noise power at tt, 3.5 % of it in XF (see "Noise").
 
 XCX also couples the supply into ``vbn`` while vdd ramps: ``x`` follows vdd through XRX, and XCX and XRG pass the step on to ``vbn``. That current starts the bias by itself, so with the start-up device XS1 removed the channel still started after the 1 us and the 1 ms ramps of the ``startup`` bench. The bench therefore has a third case, which holds ``vbn`` at vss and ``vbp`` at vdd through bench switches for 200 us with the supply up and then releases them. Without XS1 the bias then stays off at five of the eight corners (the ``no_startup_sky130`` fault), and with it the channel settles at every corner.
 
 Stability
 ---------
 
-The ``stb`` bench breaks the amplifier's loop at the gates of XO1 and injects a voltage and a current there (``python3 -m kisaro.bench.stb``), and ``stb_buffer`` breaks the output buffer's local loop at the gate of XFS in the same way. Both run with 0.2 pF, 1 pF and 2 pF on the output. The table gives the phase margin and unity-gain frequency with 1 pF on the extracted netlist, from the whole ``signoff run`` of 24 December 2026 that the results table below quotes.
+The ``stb`` bench breaks the amplifier's loop at the gates of XO1 and injects a voltage and a current there (``python3 -m kisaro.bench.stb``), and ``stb_buffer`` breaks the output buffer's local loop at the gate of XFS in the same way. Both run with 0.2 pF, 1 pF and 2 pF on the output. The table gives the phase margin and unity-gain frequency with 1 pF on the extracted netlist, from the whole sign-off run of 24 December 2026 with Kisaro's input device, which gave every figure of the results table below.
 
 ====================  ======  =======  ======  ======  =======  ===========  ===========  ===========
 Figure                tt      ss_cold  ss_hot  ff_hot  ff_cold  ss lowpass   ff highpass  ff hot
                                                                 cold         hot          1.08 V
 ====================  ======  =======  ======  ======  =======  ===========  ===========  ===========
-amplifier PM (deg)    69.7    77.0     71.8    65.1    69.0     70.6         71.0         65.8
-amplifier UGF (MHz)   12.1    9.1      10.1    14.6    15.2     12.4         11.1         12.9
-buffer PM (deg)       60.8    63.2     59.8    60.8    62.7     67.1         57.3         62.4
+amplifier PM (deg)    69.9    77.1     71.9    65.2    69.1     70.7         71.1         65.9
+amplifier UGF (MHz)   12.1    9.1      10.0    14.6    15.2     12.4         11.1         12.9
+buffer PM (deg)       60.8    63.2     59.9    60.8    62.7     67.1         57.3         62.4
 buffer UGF (MHz)      8.8     6.9      7.5     10.6    10.4     9.2          8.0          9.9
 ====================  ======  =======  ======  ======  =======  ===========  ===========  ===========
 
-Over every corner and load, the amplifier's margin is 64.9 to 77.2 degrees (least at ff_hot with 0.2 pF) and the buffer's 56.7 to 69.8 degrees (least at ff_highpass_hot with 2 pF). The amplifier's margin hardly moves with the load, because XR3 and the buffer separate it from ``out``.
+Over every corner and load, the amplifier's margin is 65.0 to 77.4 degrees (least at ff_hot with 0.2 pF) and the buffer's 56.8 to 69.8 degrees (least at ff_highpass_hot with 2 pF). The amplifier's margin hardly moves with the load, because XR3 and the buffer separate it from ``out``. Both benches sweep from 1 Hz to 1 GHz, and the amplifier's loop crosses unit gain once.
 
-As a second method at tt, each loop was broken in another place with the same tool on the same extracted netlist (benches ``stb_feedback_path`` and ``stb_buffer_coupling`` of ``signoff/csa_shaper_sky130_records.toml``, run by ``signoff sim`` at tt on 24 December 2026). Broken at the ``nl`` ends of XR2 and XCL, the amplifier's loop gives 78.9 degrees at 10.9 MHz with the same low-frequency loop gain of 57.9 dB. Broken at the ``x`` side of XCX, the buffer's loop gives 65.1 degrees at 8.6 MHz and 9.4 dB at 300 kHz, against 11.2 dB at the sink's gate. Double injection gives the same loop gain at every break point only where the loop has a single path, and both loops have more than one, so the sign-off keeps the breaks at the gates, which give the lower margins. On a loop of ideal elements with a single path the tool matches the closed form within 0.5 degree (``tests/test_stb.py``).
+The buffer's loop crosses unit gain twice, and the next table gives both crossings at every corner and load, from the same run. Each cell of the margins and of the high crossing gives 0.2 pF, 1 pF and 2 pF in turn. The low crossing does not move with the load, and its margin is at least 103.8 degrees (ff_highpass_hot).
+
+===============  =========  =================  ================  ==============
+Corner           low (kHz)  low PM (deg)       high (MHz)        high PM (deg)
+===============  =========  =================  ================  ==============
+tt               23.5       106.3 106.4 106.5  10.47 8.79 7.41   63.4 60.8 60.3
+ss_cold          22.4       108.3 108.4 108.5  8.19 6.93 5.88    65.3 63.2 63.0
+ss_hot           18.6       105.6 105.7 105.8  8.86 7.47 6.33    61.8 59.9 59.5
+ff_hot           27.0       105.8 105.9 106.0  12.73 10.59 8.89  63.8 60.8 60.0
+ff_cold          30.8       107.5 107.5 107.6  12.44 10.41 8.76  65.9 62.7 61.9
+ss_lowpass_cold  38.6       110.9 111.0 111.1  11.05 9.24 7.76   69.8 67.1 66.7
+ff_highpass_hot  15.6       103.8 103.8 103.9  9.48 8.00 6.78    59.6 57.3 56.8
+ff_hot_lowvdd    28.7       106.9 107.0 107.0  11.85 9.85 8.25   65.3 62.4 61.9
+===============  =========  =================  ================  ==============
+
+As a second method at tt, each loop was broken in another place with the same tool on the same extracted netlist (benches ``stb_feedback_path`` and ``stb_buffer_coupling`` of ``signoff/csa_shaper_sky130_records.toml``, run by ``signoff sim`` at tt on 24 December 2026). Broken at the ``nl`` ends of XR2 and XCL, the amplifier's loop gives 78.9 degrees at 10.9 MHz with the same low-frequency loop gain of 57.9 dB. Broken at the ``x`` side of XCX, the buffer's loop gives 65.1 degrees at 8.6 MHz and 110.3 degrees at 25.2 kHz, with a greatest loop gain of 9.6 dB against 11.6 dB at the sink's gate. Double injection gives the same loop gain at every break point only where the loop has a single path, and both loops have more than one, so the sign-off keeps the breaks at the gates, which give the lower margins. On a loop of ideal elements with a single path the tool matches the closed form within 0.5 degree (``tests/test_stb.py``).
 
 The rows ``phase_margin`` and ``buffer_margin`` of the configuration hold at least 50 degrees at every corner and load, and a ``[[goal]]`` holds the same bound on each. The ``half_cc_sky130`` fault draws XCC with half its area and lowers the amplifier's margin to 48.3 degrees at ff_hot with 0.2 pF, which fails the row.
 
 Noise
 -----
 
-The table gives each device's share of the output noise power at tt with 1 pF on the output, over 1 kHz to 1 GHz. It comes from the ``noise_shares`` bench of ``signoff/csa_shaper_sky130_records.toml``, an ngspice noise analysis with the per-device summary and the ``noise`` bench's source and load, run on the schematic by ``signoff sim --schematic`` on 24 December 2026, because the extracted netlist renumbers the devices. The total output noise there is 398.4 uV.
+The table gives each device's share of the output noise power at tt with 1 pF on the output, over 1 kHz to 1 GHz. It comes from the ``noise_shares`` bench of ``signoff/csa_shaper_sky130_records.toml``, an ngspice noise analysis with the per-device summary and the ``noise`` bench's source and load, run on the schematic by ``signoff sim --schematic`` on 24 December 2026 with Kisaro's input device, because the extracted netlist renumbers the devices. The total output noise there is 398.7 uV.
 
 ==========================================  ======
 Device                                      Share
 ==========================================  ======
-XM1A, XM1B (input devices)                  49.4 %
+XM1A, XM1B (input devices)                  49.6 %
 XO1, XO2 (amplifier input pair)             8.7 %
-XR2 (gain resistor)                         6.4 %
-XR1 (differentiator resistor)               5.6 %
-XM4 (PMOS load)                             5.2 %
+XR2 (gain resistor)                         6.3 %
+XR1 (differentiator resistor)               5.7 %
+XM4 (PMOS load)                             5.1 %
 XT5 (feedback, return to the input)         5.0 %
 XF (buffer follower)                        3.5 %
 XO3, XO4 (amplifier mirror)                 3.1 %
-XM2 (NMOS cascode)                          2.6 %
+XM2 (NMOS cascode)                          2.5 %
 XR3 (integrating pole)                      2.1 %
 XT2A, XT2B, XT3, XT7, XT8A to XT8C          2.0 %
 XRL (bleed resistor)                        1.6 %
 XFS, XRG, XRX (rest of the buffer)          1.5 %
 XT1 (feedback, input side)                  0.7 %
-all others                                  2.7 %
+all others                                  2.6 %
 ==========================================  ======
 
-The ENC meets the specification's 350 e- at every corner and load, but it is above the 300 e- aimed at for margin at four corners, all at 85 C: 334.4 e- at ss_hot (335.9 e- with 0.2 pF), 332.6 e- at ff_hot_lowvdd, 308.4 e- at ff_hot and 307.3 e- at ff_highpass_hot. The ENC is highest with the smallest load, but by only 1.5 e- at ss_hot, because XCO holds the buffer's noise bandwidth. The feedback transconductor raised the ENC by 6 e- to 11 e- over the subthreshold device that it replaced (325.6 e- at ss_hot in the run before), because XT1 and XT5 together carry the whole tail current into the input, 2.9 nA at ss_hot, against about 1 nA of equivalent shot noise for the subthreshold device at its own limit. XT5 gives four times the noise power of XT1 at the same current in the kit's model; a nfet_01v8 in its place would save 2 e-, but its diode would sit too high for XT2A when ``co`` is low (see above). The shaper's resistors carry their full thermal noise, and XR1 and XR2 alone take 12 % of the power. Larger differentiator capacitance with smaller resistors would lower both, but it loads the CSA output, whose closed-loop output impedance, 1/(gm beta) of the input device, is about 26 kOhm at tt, computed from gm and beta at the operating point. That makes the differentiator's time constant depend on gm. A schematic trial with a 1.5 pF differentiator capacitor and 2.5 uA in the load gave an INL of 1.3 % at ss_lowpass_cold, where the load must charge that capacitor through XR1 during the pulse.
+Kisaro's ``predict`` bench gives the channel's ENC from the model of the input device and the noise of every other device at its operating point (``doc/method.rst``, "Prediction"). The next table sets its terms beside ngspice's noise of the same devices at tt with 1 pF, on the schematic. The input device's rows and the whole channel are from ``kisaro predict`` on the schematic netlist (24 December 2026, Kisaro's input device), and the other rows from the shares above, as ENC in electrons (the simulated ENC times the square root of the share). The other devices enter the prediction through their ngspice noise, so those rows are equal by construction. The terms add in quadrature, and the correlation's term is signed, because the fitted c of nfet_01v8_lvt is negative (-0.077) at 0.25 um, so that term adds.
+
+=================================================  ===========  ===========
+Term (e- rms, tt, 1 pF, schematic)                 Kisaro       ngspice
+=================================================  ===========  ===========
+input device, channel thermal noise                189.1        183.8
+input device, flicker noise                        9.8          9.6
+input device, induced gate noise                   0.3          in the row above
+input device, correlation                          +2.9         in the row above
+input device, series resistances                   none         3.1
+input device, through the channel's transfer       189.4        184.1
+input device, through an ideal CR-RC of 165 ns     182.6
+load XM4, XM3 and XRL                              67.5         67.5
+gate biases of the load and both cascodes          29.2         29.2
+NMOS cascode XM2                                   41.1         41.1
+feedback XT1 to XT8 and start-up device XK1        72.4         72.4
+shaper and buffer                                  147.5        147.5
+bias cell                                          16.3         16.3
+whole channel, crrc weighting (the row)            260.2        261.2
+whole channel, shaper weighting                    265.0        261.2
+=================================================  ===========  ===========
+
+The kit's model card sets tnoimod = 1, BSIM4's holistic thermal noise, in which ngspice gives the channel's thermal noise as one part (``id``) that holds its effect at the gate as well, so ngspice has no separate gate or correlation term. The device's other parts (``rd``, ``rs`` and the body resistors) give 3.1 e- together. The model's channel thermal noise lies 2.9 % above ngspice's. On the extracted netlist the ``predict`` bench of the sign-off run gives 267.7 e- (crrc) and 275.2 e- (shaper) against ngspice's 269.6 e-, errors of 0.68 % and 2.08 %, and the ``prediction`` row takes the first. Its ``enc_simulated_e`` of 269.6 e- equals the ``noise`` bench's ENC at tt with 1 pF in the same run, a second deck.
+
+The ENC meets the specification's 350 e- at every corner and load, but it is above the 300 e- aimed at for margin at four corners, all at 85 C: 332.8 e- at ss_hot (334.2 e- with 0.2 pF), 330.8 e- at ff_hot_lowvdd, 307.0 e- at ff_hot and 305.8 e- at ff_highpass_hot. The ENC is highest with the smallest load, but by only 1.4 e- at ss_hot, because XCO holds the buffer's noise bandwidth. The feedback transconductor raised the ENC by 6 e- to 11 e- over the subthreshold device that it replaced (325.6 e- at ss_hot in the run before), because XT1 and XT5 together carry the whole tail current into the input, 2.9 nA at ss_hot, against about 1 nA of equivalent shot noise for the subthreshold device at its own limit. XT5 gives four times the noise power of XT1 at the same current in the kit's model; a nfet_01v8 in its place would save 2 e-, but its diode would sit too high for XT2A when ``co`` is low (see above). The shaper's resistors carry their full thermal noise, and XR1 and XR2 alone take 12 % of the power. Larger differentiator capacitance with smaller resistors would lower both, but it loads the CSA output, whose closed-loop output impedance, 1/(gm beta) of the input device, is about 26 kOhm at tt, computed from gm and beta at the operating point. That makes the differentiator's time constant depend on gm. A schematic trial with a 1.5 pF differentiator capacitor and 2.5 uA in the load gave an INL of 1.3 % at ss_lowpass_cold, where the load must charge that capacitor through XR1 during the pulse.
 
 Bias
 ----
@@ -141,17 +180,17 @@ The reference is a weak-inversion PTAT loop: XB1 (8 um by 2 um) and XB2 (8 finge
 Operating point and headroom
 ----------------------------
 
-The CSA output level follows ``vfb``, 0.43 of vdd, and moves with the leakage: from -2 nA to +2 nA it rises by 0.11 V at tt and by 0.19 V at ss_cold, where +2 nA comes near the tail current (``co_*_v`` figures of the ``leakage`` bench, extracted netlist). The table gives the least margin of each CSA device above its saturation voltage during a 20 fC charge, with a DC input current of -2 nA, 0 and +2 nA. It comes from the ``headroom`` bench of ``signoff/csa_shaper_sky130_records.toml``, schematic transients of 2 us that read ``vdsat``, run by ``signoff sim --schematic`` on 24 December 2026 (devices are renumbered in the extracted netlist). A leakage in the signal's direction lifts the output and eats the margin of the PMOS cascode XM3; one against it lowers the output and eats the margin of the NMOS cascode XM2.
+The CSA output level follows ``vfb``, 0.43 of vdd, and moves with the leakage: from -2 nA to +2 nA it rises by 0.11 V at tt and by 0.19 V at ss_cold, where +2 nA comes near the tail current (``co_*_v`` figures of the ``leakage`` bench, extracted netlist). The table gives the least margin of each CSA device above its saturation voltage during a 20 fC charge, with a DC input current of -2 nA, 0 and +2 nA. It comes from the ``headroom`` bench of ``signoff/csa_shaper_sky130_records.toml``, schematic transients of 2 us that read ``vdsat``, run by ``signoff sim --schematic`` on 24 December 2026 with Kisaro's input device (devices are renumbered in the extracted netlist). A leakage in the signal's direction lifts the output and eats the margin of the PMOS cascode XM3; one against it lowers the output and eats the margin of the NMOS cascode XM2.
 
 ==================  ==========================  ==========================  ==========================
 Device              -2 nA                       0                           +2 nA
 ==================  ==========================  ==========================  ==========================
-XM3 (PMOS cascode)  148 mV at ff_hot_lowvdd     105 mV at ff_hot_lowvdd     60 mV at ff_hot_lowvdd
+XM3 (PMOS cascode)  146 mV at ff_hot_lowvdd     104 mV at ff_hot_lowvdd     59 mV at ff_hot_lowvdd
 XM4 (PMOS load)     70 mV at ss_lowpass_cold    67 mV at ss_lowpass_cold    64 mV at ss_cold
-XM2 (NMOS cascode)  88 mV at ss_hot             147 mV at ss_hot            197 mV at ff_hot_lowvdd
+XM2 (NMOS cascode)  88 mV at ss_hot             147 mV at ss_hot            198 mV at ff_hot_lowvdd
 ==================  ==========================  ==========================  ==========================
 
-At ss_lowpass_cold, where the subthreshold feedback held the output at 0.586 V and left XM3 116 mV during 20 fC, the output now sits at 0.484 V and XM3 keeps 224 mV without leakage.
+At ss_lowpass_cold, where the subthreshold feedback held the output at 0.586 V and left XM3 116 mV during 20 fC, the output now sits at 0.484 V and XM3 keeps 223 mV without leakage.
 
 Results
 -------
@@ -162,36 +201,61 @@ The table gives the figures of the whole ``signoff run signoff/csa_shaper_sky130
 Row                             tt      ss_cold  ss_hot  ff_hot  ff_cold  ss lowpass   ff highpass  ff hot
                                                                           cold         hot          1.08 V
 ==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
-enc (e- rms, at most 350)       270.7   228.1    334.4   308.4   210.6    226.6        307.3        332.6
+enc (e- rms, at most 350)       269.6   227.2    332.8   307.0   209.9    225.8        305.8        330.8
 power (uW, at most 100)         62.2    43.5     46.4    87.6    84.5     57.5         66.7         61.1
-gain (mV/fC, 6 to 12)           8.60    7.86     7.49    8.97    9.69     8.81         8.05         8.49
-peaking (ns, 150 to 250)        194.8   231.9    241.3   163.5   153.8    156.8        241.6        169.4
-inl (%, at most 1)              0.07    0.16     0.05    0.15    0.24     0.29         0.12         0.07
+gain (mV/fC, 6 to 12)           8.64    7.89     7.53    9.03    9.74     8.86         8.09         8.55
+peaking (ns, 150 to 250)        194.3   231.4    240.8   163.2   153.5    156.4        241.1        169.1
+inl (%, at most 1)              0.06    0.15     0.04    0.14    0.28     0.35         0.11         0.06
 startup (1)                     1       1        1       1       1        1            1            1
-phase_margin (deg, >= 50)       69.7    77.0     71.8    65.1    69.0     70.6         71.0         65.8
-buffer_margin (deg, >= 50)      60.8    63.2     59.8    60.8    62.7     67.1         57.3         62.4
-leakage_gain (%, <= 5)          0.17    0.03     0.23    0.60    0.09     0.01         0.72         0.30
-rate (%, <= 5)                  0.28    0.82     0.75    0.12    0.05     0.22         0.36         0.06
-feedback_time (>= 20)           33.9    41.7     39.3    29.1    30.0     37.7         31.7         29.8
+phase_margin (deg, >= 50)       69.9    77.1     71.9    65.2    69.1     70.7         71.1         65.9
+buffer_margin (deg, >= 50)      60.8    63.2     59.9    60.8    62.7     67.1         57.3         62.4
+leakage_gain (%, <= 5)          0.16    0.03     0.22    0.59    0.09     0.01         0.69         0.29
+rate (%, <= 5)                  0.28    0.82     0.75    0.11    0.05     0.21         0.36         0.06
+feedback_time (>= 20)           33.9    41.8     39.3    29.1    30.0     37.7         31.7         29.7
 ==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
 
-The rows from ``phase_margin`` down are the project's own (see "Stability" and "Leakage and rate"); the table gives them with 1 pF. The rows ``enc_load``, ``gain_load``, ``peaking_load`` and ``inl_load`` repeat the specification's limits with 0.2 pF and 2 pF, and ``load_peaking`` holds the change of the peaking time with those loads against 1 pF at tt to 5 %, with a ``[[goal]]``; it is 1.35 %. The same run gave:
+The rows from ``phase_margin`` down are the project's own (see "Stability" and "Leakage and rate"); the table gives them with 1 pF. The rows ``enc_load``, ``gain_load``, ``peaking_load`` and ``inl_load`` repeat the specification's limits with 0.2 pF and 2 pF, and ``load_peaking`` holds the change of the peaking time with those loads against 1 pF at tt to 5 %, with a ``[[goal]]``; it is 1.34 %. The same run gave:
 
 ==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
 Row and load                    tt      ss_cold  ss_hot  ff_hot  ff_cold  ss lowpass   ff highpass  ff hot
                                                                           cold         hot          1.08 V
 ==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
-enc (e- rms), 0.2 pF            271.8   229.2    335.9   309.5   211.4    227.5        308.8        333.6
-enc (e- rms), 2 pF              270.3   227.3    333.9   308.2   210.3    225.2        306.7        332.2
-gain (mV/fC), 0.2 pF            8.57    7.83     7.47    8.94    9.66     8.77         8.02         8.46
-gain (mV/fC), 2 pF              8.61    7.87     7.51    8.99    9.72     8.88         8.08         8.51
-peaking (ns), 0.2 pF            193.0   229.5    239.6   162.1   152.1    155.2        240.4        167.7
-peaking (ns), 2 pF              197.4   234.4    244.3   165.8   155.6    156.7        244.3        171.2
-inl (%), 0.2 pF                 0.06    0.15     0.05    0.15    0.26     0.11         0.12         0.06
-inl (%), 2 pF                   0.09    0.18     0.05    0.17    0.39     0.52         0.12         0.09
+enc (e- rms), 0.2 pF            270.7   228.3    334.2   308.1   210.7    226.7        307.3        331.8
+enc (e- rms), 2 pF              269.2   226.4    332.2   306.8   209.5    224.4        305.2        330.4
+gain (mV/fC), 0.2 pF            8.61    7.87     7.51    8.99    9.71     8.82         8.07         8.52
+gain (mV/fC), 2 pF              8.65    7.91     7.55    9.05    9.77     8.94         8.12         8.56
+peaking (ns), 0.2 pF            192.6   229.0    239.1   161.7   151.7    154.8        239.9        167.3
+peaking (ns), 2 pF              196.9   234.0    243.9   165.4   155.2    156.3        243.9        170.9
+inl (%), 0.2 pF                 0.05    0.13     0.04    0.14    0.30     0.15         0.11         0.05
+inl (%), 2 pF                   0.08    0.17     0.05    0.16    0.45     0.58         0.11         0.08
 ==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
 
-The peaking time spans 152.1 ns (ff_cold, 0.2 pF) to 244.3 ns (ss_hot and ff_highpass_hot, 2 pF), a ratio of 1.61, with 1.4 % of margin at the low end and 2.3 % at the high end. In the same run, all 40 mismatch samples at tt and 1.08 V met the enc and gain rows (yield 1). Their ENC lay between 276.9 and 284.2 electrons and their gain between 8.24 and 8.46 mV/fC. The ``double_cf`` fault lowered the gain to 4.33 mV/fC to 5.48 mV/fC, the ``no_startup`` fault failed the startup row at five corners, the ``half_cc`` fault failed the phase_margin row (48.3 degrees at ff_hot with 0.2 pF), the ``low_feedback_limit`` fault failed the leakage_gain row at every corner (99.2 % to 100.0 %), and the ``no_buffer`` fault failed the load_peaking row (14.2 %). The prediction row is open, because Kisaro's ``predict`` bench is not built yet. The area, a stretch row, is 72795 um2 against 10000 um2, because the router gives every net its own track in every channel; the buffer's two MIM capacitors and resistors added 3016 um2 net.
+The peaking time spans 151.7 ns (ff_cold, 0.2 pF) to 243.9 ns (ss_hot and ff_highpass_hot, 2 pF), a ratio of 1.61, with 1.1 % of margin at the low end and 2.4 % at the high end. In the same run, all 40 mismatch samples at tt and 1.08 V met the enc and gain rows (yield 1). Their ENC lay between 276.0 and 280.7 electrons and their gain between 8.27 and 8.57 mV/fC. The ``double_cf`` fault lowered the gain to 4.34 mV/fC to 5.50 mV/fC, the ``no_startup`` fault failed the startup row at five corners, the ``half_cc`` fault failed the phase_margin row (48.3 degrees at ff_hot with 0.2 pF), the ``low_feedback_limit`` fault failed the leakage_gain row at every corner (99.0 % to 100.0 %), and the ``no_buffer`` fault failed the load_peaking row (14.1 %). The prediction row is met: Kisaro's predicted ENC at tt lies 0.68 % below ngspice's (see "Noise"). The same sign-off run on a clean clone of main at 8f10b6e gave the same figures and ended in ``SIGNOFF PASS``: DRC, LVS and extraction are clean, every row holds at every corner and load, and every fault is caught. The area is a stretch row and gates nothing. The area, a stretch row, is 72853 um2 against 10000 um2, because the router gives every net its own track in every channel; the buffer's two MIM capacitors and resistors added 3016 um2 net.
+
+Input device sized by Kisaro
+----------------------------
+
+The channel's first input device, sized without Kisaro, was 120 um by 0.25 um, two instances of 60 um with 6 fingers. ``make sizing`` now sizes it for this channel with ``kisaro size --kit sky130 --power 38.8u --cdet 2p --tpeak 200n --cf 117f --feedback-current 3.3n``: the drain power of the input branch at tt (32.4 uA), the feedback capacitor XCF, and the shot-noise current that ``kisaro predict`` gives for the feedback transconductor at tt on the schematic (``doc/method.rst``, "The SKY130 channel"). The optimum lies at 101.7 um by 0.2475 um with nothing holding it, and it is drawn as two instances of 50.875 um with 5 fingers of 10.175 um, at 0.25 um. ``design/sky130/sizing.json`` holds the result, the schematic takes XM1A and XM1B from it, and ``tests/test_sizing_file.py`` compares the two. The layout script reads the new size from the netlist, so only the device changed.
+
+The next table sets the two sizes side by side at every corner with 1 pF. The "120 um" rows are the whole sign-off run of a clean clone before the change (main at 7ab27c7) and the "101.75 um" rows the whole sign-off run after it, both of 24 December 2026 on the extracted netlist.
+
+==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+Row, 1 pF                       tt      ss_cold  ss_hot  ff_hot  ff_cold  ss lowpass   ff highpass  ff hot
+                                                                          cold         hot          1.08 V
+==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+enc (e- rms), 120 um            270.7   228.1    334.4   308.4   210.6    226.6        307.3        332.6
+enc (e- rms), 101.75 um         269.6   227.2    332.8   307.0   209.9    225.8        305.8        330.8
+gain (mV/fC), 120 um            8.60    7.86     7.49    8.97    9.69     8.81         8.05         8.49
+gain (mV/fC), 101.75 um         8.64    7.89     7.53    9.03    9.74     8.86         8.09         8.55
+peaking (ns), 120 um            194.8   231.9    241.3   163.5   153.8    156.8        241.6        169.4
+peaking (ns), 101.75 um         194.3   231.4    240.8   163.2   153.5    156.4        241.1        169.1
+power (uW), 120 um              62.2    43.5     46.4    87.6    84.5     57.5         66.7         61.1
+power (uW), 101.75 um           62.2    43.5     46.4    87.6    84.5     57.5         66.7         61.1
+inl (%), 120 um                 0.07    0.16     0.05    0.15    0.24     0.29         0.12         0.07
+inl (%), 101.75 um              0.06    0.15     0.04    0.14    0.28     0.35         0.11         0.06
+==============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
+
+The smaller device lowers the ENC by 0.7 e- to 1.8 e- at every corner and load, most at the hot corners, and the worst ENC falls from 335.9 e- to 334.2 e- (ss_hot, 0.2 pF). The gain rises by 0.5 % to 0.7 % and the peaking time shortens by about 0.5 ns. The power does not change, because the bias and XRL set the input branch's current. The INL rose at ff_cold and ss_lowpass_cold, most at ss_lowpass_cold with 2 pF, from 0.52 % to 0.58 %, and fell elsewhere. Every row that the old size met is met, the phase margins moved by about 0.1 degree, and all 40 mismatch samples still meet the enc and gain rows. The area grew from 72795 um2 to 72853 um2, because the fingers of 10.175 um make the input device's row 0.2 um taller.
 
 Leakage and rate
 ----------------
@@ -208,29 +272,29 @@ Figures of the same sign-off run, extracted netlist:
 Figure                         tt      ss_cold  ss_hot  ff_hot  ff_cold  ss lowpass   ff highpass  ff hot
                                                                          cold         hot          1.08 V
 =============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
-gain at -2 nA (mV/fC)          8.608   7.861    7.484   9.012   9.721    8.843        8.092        8.495
-gain at 0 nA (mV/fC)           8.598   7.859    7.493   8.968   9.712    8.843        8.046        8.491
-gain at +2 nA (mV/fC)          8.583   7.858    7.476   8.914   9.707    8.842        7.989        8.465
-co at -2 nA (V)                0.478   0.420    0.424   0.534   0.532    0.438        0.518        0.429
-co at 0 nA (V)                 0.530   0.484    0.484   0.576   0.577    0.484        0.576        0.474
+gain at -2 nA (mV/fC)          8.651   7.897    7.521   9.070   9.775    8.899        8.135        8.551
+gain at 0 nA (mV/fC)           8.642   7.895    7.531   9.028   9.767    8.898        8.090        8.546
+gain at +2 nA (mV/fC)          8.628   7.894    7.514   8.975   9.761    8.897        8.034        8.522
+co at -2 nA (V)                0.478   0.420    0.424   0.534   0.532    0.439        0.519        0.429
+co at 0 nA (V)                 0.530   0.484    0.484   0.577   0.577    0.484        0.576        0.474
 co at +2 nA (V)                0.588   0.611    0.560   0.620   0.622    0.542        0.636        0.521
-decay after 1 fC (us)          6.55    9.52     9.44    4.74    4.55     5.80         7.63         5.03
-tenth against first (%)        99.72   99.18    99.25   100.12  99.95    99.78        99.64        99.94
-baseline shift (mV)            -0.58   -1.37    -1.17   -0.16   -0.17    -0.42        -0.83        -0.21
-highest co in the train (V)    0.684   0.658    0.633   0.736   0.744    0.663        0.710        0.633
-ENC, no leakage (e-)           270.7   228.1    334.4   308.4   210.6    226.6        307.3        332.6
-ENC, 1 nA (e-)                 271.6   228.9    335.2   309.6   211.8    227.3        309.0        333.4
-shot noise of 1 nA (e-)        36.3    39.1     40.7    33.4    32.0     32.1         40.8         34.0
+decay after 1 fC (us)          6.54    9.52     9.42    4.72    4.54     5.80         7.61         5.01
+tenth against first (%)        99.72   99.18    99.25   100.11  99.95    99.79        99.64        99.94
+baseline shift (mV)            -0.58   -1.37    -1.17   -0.16   -0.17    -0.42        -0.83        -0.20
+highest co in the train (V)    0.684   0.658    0.634   0.736   0.744    0.663        0.711        0.634
+ENC, no leakage (e-)           269.6   227.2    332.8   307.0   209.9    225.8        305.8        330.8
+ENC, 1 nA (e-)                 270.5   228.1    333.5   308.1   211.1    226.5        307.4        331.7
+shot noise of 1 nA (e-)        36.2    39.0     40.6    33.4    32.0     32.0         40.7         34.0
 =============================  ======  =======  ======  ======  =======  ===========  ===========  ===========
 
-The baseline shift is negative, away from the signal: each pulse's CSA output decays with the feedback's time constant, and the differentiator turns that slow tail into a small undershoot that the next pulses sit on. The shot noise of 1 nA through this shaper is 36 e- at tt rather than the 48 e- of an ideal CR-RC of 200 ns, because the shaper has two integrating poles. Added in quadrature to 270.7 e- it would give 273.1 e-; the ENC at +1 nA is 271.6 e-, because at that operating point XT5 carries more of the tail and XT1 less, and the kit's model gives XT5 less noise there. Without leakage XT5 takes 5.0 % of the output noise power at tt (see "Noise"). The ``low_feedback_limit`` fault draws the diode XT7 36 times wider, which lowers the tail, the feedback's current limit, to about 0.2 nA at tt; the channel then saturates at plus or minus 2 nA. After a charge of 200 fC of either sign, ten times the range, the CSA output was back within 1.5 mV of its level 380 us later at every corner (``overload`` bench of ``signoff/csa_shaper_sky130_records.toml``, schematic transients by ``signoff sim --schematic`` on 24 December 2026). A charge of the signal's sign drains at no more than the tail current, 2.1 nA at ss_cold, so 200 fC needs at least 93 us there, and the output was still at 1.01 V 100 us after the charge.
+The baseline shift is negative, away from the signal: each pulse's CSA output decays with the feedback's time constant, and the differentiator turns that slow tail into a small undershoot that the next pulses sit on. The shot noise of 1 nA through this shaper is 36 e- at tt rather than the 48 e- of an ideal CR-RC of 200 ns, because the shaper has two integrating poles. Added in quadrature to 269.6 e- it would give 272.0 e-; the ENC at +1 nA is 270.5 e-, because at that operating point XT5 carries more of the tail and XT1 less, and the kit's model gives XT5 less noise there. Without leakage XT5 takes 5.0 % of the output noise power at tt (see "Noise"). The ``low_feedback_limit`` fault draws the diode XT7 36 times wider, which lowers the tail, the feedback's current limit, to about 0.2 nA at tt; the channel then saturates at plus or minus 2 nA. After a charge of 200 fC of either sign, ten times the range, the CSA output was back within 1.5 mV of its level 380 us later at every corner (``overload`` bench of ``signoff/csa_shaper_sky130_records.toml``, schematic transients by ``signoff sim --schematic`` on 24 December 2026 with Kisaro's input device). A charge of the signal's sign drains at no more than the tail current, 2.1 nA at ss_cold, so 200 fC needs at least 93 us there, and the output was still at 1.01 V 100 us after the charge.
 
 The measurements of these benches are compared with closed forms on ideal circuits in ``tests/test_measure_leakage.py``: the gain, decay time and peaking time of an ideal CSA with an ideal CR-RC shaper, the shot noise of 1 nA through that shaper, and the pulse amplitudes and baseline shift of a ten-pulse train, from the partial fractions of the CR-RC response to the CSA's decaying step.
 
 Wire resistance
 ---------------
 
-CI extracts capacitance only. ``signoff/csa_shaper_sky130_rc.toml`` takes the same configuration with ``parasitics = "rc"``, which adds 16,777 wire resistors to the extracted netlist, and it was run with ``signoff sim``, outside CI, on 24 December 2026 at tt and at the worst corner and load of each row of the noise, pulse and stb benches. Its pulse bench runs under the name ``pulse_rc`` so that it may take longer. ``kisaro.bench.stb`` moves the terminals on every piece of the broken net (``NET__*``), because the fingers of one device land on different pieces; the wire resistance between those pieces is then left out at the break. The table sets the figures beside those of the CI run above.
+The runs of this section were made with the first 120 um input device, and their CI column is the sign-off run of that layout. CI extracts capacitance only. ``signoff/csa_shaper_sky130_rc.toml`` takes the same configuration with ``parasitics = "rc"``, which adds 16,777 wire resistors to the extracted netlist, and it was run with ``signoff sim``, outside CI, on 24 December 2026 at tt and at the worst corner and load of each row of the noise, pulse and stb benches. Its pulse bench runs under the name ``pulse_rc`` so that it may take longer. ``kisaro.bench.stb`` moves the terminals on every piece of the broken net (``NET__*``), because the fingers of one device land on different pieces; the wire resistance between those pieces is then left out at the break. The table sets the figures beside those of the CI run above.
 
 ======================================  ==================  ============  ===============
 Figure                                  Corner and load     CI            Wire resistance
@@ -253,11 +317,11 @@ inl (%)                                 ss_lowpass_cold,    0.521         0.511
 amplifier phase margin (deg)            tt, 1 pF            69.7          69.6
 amplifier phase margin (deg)            ff_hot, 0.2 pF      64.9          64.8
 buffer phase margin (deg)               tt, 1 pF            60.8          60.9
-buffer phase margin (deg)               ff_highpass_hot,    56.7          56.9
+buffer phase margin (deg)               ff_highpass_hot,    56.8          56.9
                                         2 pF
 ======================================  ==================  ============  ===============
 
-Wire resistance raises the ENC by 4.6 e- at tt and by 4.3 e- at ss_hot with 0.2 pF, which leaves 9.8 e- of margin to the row's 350 e-. It lengthens the peaking time by 0.3 % to 0.4 %, which leaves 1.8 % of margin at the low end and 2.0 % at the high end, and lowers the gain by 0.3 % or less. The phase margins move by less than 0.2 degree. Each pulse run took about 80 minutes on a shared machine, against seconds without wire resistance. Three more pulse runs of the same command (ff_cold with 2 pF, ss_lowpass_cold with 0.2 pF and ff_highpass_hot with 0.2 pF) were ended before they finished, to free the machine, because no row is worst there; they gave no figures.
+Wire resistance raises the ENC by 4.6 e- at tt and by 4.3 e- at ss_hot with 0.2 pF, which leaves 9.8 e- of margin to the row's 350 e-. It lengthens the peaking time by 0.3 % to 0.4 %, which leaves 1.8 % of margin at the low end and 2.0 % at the high end, and lowers the gain by 0.3 % or less. The phase margins move by less than 0.2 degree. The buffer's two rows were run again with wire resistance after ``stb_buffer`` began to sweep from 1 Hz (``signoff sim`` of 24 December 2026, tt and ff_highpass_hot with 1 pF and 2 pF), and its low crossing lies at 23.5 kHz with 106.4 degrees at tt and at 15.6 kHz with 103.9 degrees at ff_highpass_hot with 2 pF, as without wire resistance. Each pulse run took about 80 minutes on a shared machine, against seconds without wire resistance. Three more pulse runs of the same command (ff_cold with 2 pF, ss_lowpass_cold with 0.2 pF and ff_highpass_hot with 0.2 pF) were ended before they finished, to free the machine, because no row is worst there; they gave no figures.
 
 Resistor model check
 --------------------
@@ -269,4 +333,4 @@ Simulation notes
 
 The startup bench integrates with ``method=gear``. With the default trapezoidal rule and a 200 ns step limit, one run at ff_hot of an earlier layout threw the output node to a false solution far below vss.
 
-The operating points, noise shares and headroom figures of the schematic in this document were run by ``signoff sim`` in the same HSPICE compatibility mode (``hs a``) that ``signoff`` selects for its own runs. ``kisaro.bench.stb`` and ``kisaro.bench.resistors`` write the same ``.spiceinit`` settings into their run folders.
+The operating points, noise shares and headroom figures of the schematic in this document were run by ``signoff sim`` in the same HSPICE compatibility mode (``hs a``) that ``signoff`` selects for its own runs. The headroom, overload and noise share runs, the sign-off run and the prediction were made again after Kisaro's input device was drawn. The other runs named with a date in this document (the operating points of the load and the feedback tail, the schematic's peaking times, ``startup_device``, ``mos_cap``, ``buffer_op``, the two second loop breaks and the runs with wire resistance) were made with the first 120 um device and were not repeated; none of them measures the input device, and with the change the phase margins of the sign-off run moved by about 0.1 degree and the peaking time by 0.3 % or less. ``kisaro.bench.stb`` and ``kisaro.bench.resistors`` write the same ``.spiceinit`` settings into their run folders.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the project's first design review, the second review of the plan, the review of the first SKY130 layout and the review of the repaired channel with its output load. Each row gives the failing case, its severity, what the design does about it, and the test, run or pending row that checks it. Figures of the SKY130 channel come from the whole ``signoff run`` of CI unless a row says otherwise.
+This table follows the project's first design review, the second review of the plan, the review of the first SKY130 layout, the review of the repaired channel with its output load, and three faults found by running the landed tool. Each row gives the failing case, its severity, what the design does about it, and the test, run or pending row that checks it. Figures of the SKY130 channel come from the whole ``signoff run`` of CI unless a row says otherwise.
 
 First review
 ------------
@@ -23,8 +23,8 @@ First review
    * - 2
      - The strong-inversion model puts the sizing optimum at the shortest length, where its gm is about three times too high, and a single device above 100 um has no model.
      - high
-     - Kisaro joins equations (1) and (2) to the weak-inversion limit through a smoothed overdrive, fits its constants per length, drops points whose gm or Cgs error exceeds 10 %, fails on a grid edge, names the bound that holds the optimum and draws instances of at most 100 um (``doc/method.rst``). Its SKY130 optimum at 42 uW is 110.8 um by 0.245 um (``make size`` of 24 December 2026); the channel's input device is still the hand-sized 120 um by 0.25 um, drawn as two instances of 60 um.
-     - ``tests/test_sweep.py``, ``tests/test_fit.py`` and ``tests/test_noise_ngspice.py``; pending rows ``kisaro:sizing:sky130`` and ``csa_shaper_sky130:spec:prediction``.
+     - Kisaro joins equations (1) and (2) to the weak-inversion limit through a smoothed overdrive, fits its constants per length, drops points whose gm or Cgs error exceeds 10 %, fails on a grid edge, names the bound that holds the optimum and draws instances of at most 100 um (``doc/method.rst``). For the channel's own input branch (38.8 uW), feedback capacitor and feedback noise its SKY130 optimum is 101.7 um by 0.2475 um (``make sizing`` of 24 December 2026), and the channel draws it as two instances of 50.875 um from ``design/sky130/sizing.json``. The predicted ENC of the extracted channel at tt lies 0.68 % from ngspice's, with the model's own gm and Cgs.
+     - ``tests/test_sweep.py``, ``tests/test_fit.py``, ``tests/test_noise_ngspice.py`` and ``tests/test_sizing_file.py``; the ``prediction`` row of ``signoff run``.
    * - 3
      - The SG13G2 CSA output sits at 0.15 V to 0.17 V at ff_hot, too low for the input device and its cascode.
      - high
@@ -81,8 +81,8 @@ Second review
    * - 4
      - A signed prediction error passes however far Kisaro predicts too low.
      - high
-     - Not built yet. ``enc_error_pct`` must be defined as 100 times the magnitude of the difference between the predicted and the simulated ENC, over the simulated ENC, and tested with predictions just past 25 % low and 25 % high.
-     - Pending row ``csa_shaper_sky130:spec:prediction``.
+     - ``enc_error_pct`` of the ``predict`` bench is 100 times the magnitude of the difference between the predicted and the simulated ENC, over the simulated ENC. It is 0.68 % at tt in the sign-off run of 24 December 2026.
+     - ``tests/test_predict.py``: predictions just past 25 % low and 25 % high, an exact one and garbled figures; the ``prediction`` row.
 
 Review of the first layout
 --------------------------
@@ -109,7 +109,7 @@ Review of the first layout
    * - 10
      - The shaper resistors' real noise takes the ENC margin.
      - medium
-     - The differentiator is 1 pF of MIM with 132 um of 0.69 um high_po, and most of the input current comes through a resistor, which is quieter than the PMOS load. The ENC is at most 335.9 e- (ss_hot with 0.2 pF), which meets the 350 e- row. It misses the 300 e- aimed at for margin at the four 85 C corners: ss_hot (334.4 e- with 1 pF), ff_hot_lowvdd (332.6 e-), ff_hot (308.4 e-) and ff_highpass_hot (307.3 e-).
+     - The differentiator is 1 pF of MIM with 132 um of 0.69 um high_po, and most of the input current comes through a resistor, which is quieter than the PMOS load. In the sign-off run of 24 December 2026 with Kisaro's input device, the ENC is at most 334.2 e- (ss_hot with 0.2 pF), which meets the 350 e- row. It misses the 300 e- aimed at for margin at the four 85 C corners: ss_hot (332.8 e- with 1 pF), ff_hot_lowvdd (330.8 e-), ff_hot (307.0 e-) and ff_highpass_hot (305.8 e-).
      - The enc row at every corner; the per-device noise shares at tt in the channel document.
    * - 11
      - The shaper amplifier has too little phase margin, and nothing would catch a loss.
@@ -150,7 +150,7 @@ The figures come from the whole ``signoff run`` of 24 December 2026 on the extra
      - The last integrating pole was the bench's ideal 1 pF load, so the gain and the peaking time moved with what the block drives, and 2 pF failed the gain row.
      - high
      - Every pole is set by a kit capacitor inside the block: XCD and XCL (MIM) and XC3 (NMOS capacitor), and a buffer with an active fall drives ``out``. At tt the gain is 8.57, 8.60 and 8.61 mV/fC and the peaking time 193.0, 194.7 and 197.4 ns with 0.2, 1 and 2 pF.
-     - The rows ``enc_load``, ``gain_load``, ``peaking_load`` and ``inl_load`` at 0.2 pF and 2 pF at every corner; ``load_peaking`` (1.35 %, at most 5 %) with its ``[[goal]]``; the ``no_buffer_sky130`` fault, which takes ``out`` from ``n3`` and fails ``load_peaking`` with 14.2 %; ``tests/test_measure_load.py``.
+     - The rows ``enc_load``, ``gain_load``, ``peaking_load`` and ``inl_load`` at 0.2 pF and 2 pF at every corner; ``load_peaking`` (1.34 %, at most 5 %) with its ``[[goal]]``; the ``no_buffer_sky130`` fault, which takes ``out`` from ``n3`` and fails ``load_peaking`` with 14.1 %; ``tests/test_measure_load.py``.
    * - 15
      - The input branch follows the supply, so a supply step reaches the output.
      - medium
@@ -164,13 +164,13 @@ The figures come from the whole ``signoff run`` of 24 December 2026 on the extra
    * - 17
      - The worst ENC is at the smallest load, because the buffer's noise is bounded only by its gm over the load.
      - high
-     - The MIM capacitor XCO (22 um by 22 um) at ``out`` bounds the buffer's noise bandwidth. The ENC at ss_hot is 335.9, 334.4 and 333.9 e- with 0.2, 1 and 2 pF, and the buffer takes 5.0 % of the output noise power at tt.
+     - The MIM capacitor XCO (22 um by 22 um) at ``out`` bounds the buffer's noise bandwidth. The ENC at ss_hot is 334.2, 332.8 and 332.2 e- with 0.2, 1 and 2 pF in the sign-off run of 24 December 2026 with Kisaro's input device, and the buffer takes 5.0 % of the output noise power at tt.
      - The ``enc`` row and ``enc_load`` at 0.2 pF and 2 pF at every corner; the ``noise_shares`` bench of ``signoff/csa_shaper_sky130_records.toml``.
    * - 18
      - A plain follower still puts the load into the peaking time.
      - high
-     - The buffer's sink is coupled to the follower's drain by XCX, a local loop of 9 dB to 13 dB in its flat band that divides the output resistance and gives an active fall. The loop's phase margin is 56.7 to 69.8 degrees over the corners and loads.
-     - ``load_peaking`` and ``peaking_load``; the ``stb_buffer`` bench with the row ``buffer_margin`` and its ``[[goal]]``; a closed-form value of the loop gain at tt in the ``buffer_op`` bench (12.15 dB against 11.30 dB by ``stb_buffer`` on the schematic).
+     - The buffer's sink is coupled to the follower's drain by XCX, a local loop of 9 dB to 13 dB in its flat band that divides the output resistance and gives an active fall. The loop's phase margin is 56.8 to 69.8 degrees over the corners and loads at its high crossing, and at least 103.8 degrees at its low one (row 23).
+     - ``load_peaking`` and ``peaking_load``; the ``stb_buffer`` bench with the row ``buffer_margin`` and its ``[[goal]]``; a closed-form value of the loop gain at tt in the ``buffer_op`` bench (12.15 dB against a greatest loop gain of 11.82 dB by ``stb_buffer`` on the schematic, ``signoff sim --schematic`` of 24 December 2026).
    * - 19
      - An NMOS capacitor at the output's level is not flat over a pulse.
      - high
@@ -181,3 +181,33 @@ The figures come from the whole ``signoff run`` of 24 December 2026 on the extra
      - medium
      - The sink's current rises on the falling edge through XCX. The buffer carries 2.89 uA at ss_cold and 3.93 uA at ss_lowpass_cold (``buffer_op`` bench on the schematic), and the INL with 2 pF is 0.18 % at ss_cold and 0.52 % at ss_lowpass_cold. The power at ff_hot is 87.6 uW.
      - ``inl_load`` at 2 pF at every corner; the ``power`` row.
+
+Faults found in the landed tool
+-------------------------------
+
+These faults were found by running the tool as it had landed and by reading its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 34 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test, run or pending row
+   * - 21
+     - With a feedback element of almost no noise (``kisaro size --kit sky130 --power 42u --cdet 2p --tpeak 205n --feedback-current 1e-18``), the bound was set by its grid's lowest frequency of 1 Hz, and ``kisaro size`` reported a device of 1574 um with 5.8 e- of ENC_mfb without a word (run at d156894).
+     - high
+     - At each kept point Kisaro also computes the least bound, with the parallel noise alone below 1 Hz, and counts the point as decided where it lies within 1 % of the bound. ``kisaro size`` fails when an undecided point is the optimum or could beat it, and names that point's parallel noise and 1/f term at 1 Hz (see the method document, "Figures of merit").
+     - The cases of ``tests/cases/kisaro/flat_bound.txt`` in ``tests/test_cli.py`` (the case above, 2.6e-16 A and 2.8e-16 A on each side of the condition), and ``tests/test_bound.py`` and ``tests/test_sweep.py`` for the least bound, the 1 % limit and the choice of the point named.
+   * - 22
+     - ``--feedback-current 0`` gave the output of no option, because the command line took a zero current as absent and put in the 40 MOhm resistor.
+     - medium
+     - Only an absent option gives the resistor. A zero current is a noiseless feedback element, which goes to the check of row 21, so without detector leakage ``kisaro size`` fails with a parallel noise of 0.
+     - Two cases of ``tests/cases/kisaro/flat_bound.txt``: without leakage the run fails, and with ``--leakage 1n`` the parallel noise at 1 Hz is 2q times 1 nA alone.
+   * - 23
+     - ``stb_buffer`` swept from 300 kHz, so the buffer loop's crossing near 25 kHz was judged only by a closed-form estimate, and the ``buffer_margin`` row did not see it.
+     - medium
+     - ``kisaro.bench.stb`` measures every crossing of unit loop gain and gives the least margin as ``pm_deg``, with each crossing's frequency and margin. It fails when the loop gain never exceeds 1, is still at least 1 at the sweep's end, or is at least 1 at its start without being flat over the first decade, where a crossing may lie below the sweep. Both stb benches sweep from 1 Hz. In the whole ``signoff run`` of 24 December 2026 the low crossing lies at 15.6 kHz to 38.6 kHz with 103.8 to 111.1 degrees, and the high one at 5.9 MHz to 12.7 MHz with 56.8 to 69.8 degrees, which the row takes at every corner and load.
+     - The ``buffer_margin`` row; ``tests/test_stb.py``, with two crossings of unequal margins in both orders, a crossing at each edge of the sweep, a loop without a crossing, the flatness limits just inside and past, and an ngspice loop with a coupling capacitor whose two crossings matched the closed form within 0.04 degree and 0.05 % in its run of 24 December 2026 (the test allows 0.5 degree and 2 %); both crossings at every corner and load in the channel document ("Stability").

@@ -7,7 +7,9 @@ You run it in two steps. ``kisaro fit --kit sky130`` (or ``sg13g2``) runs ngspic
 
     kisaro size --kit sky130 --power 42u --cdet 2p --tpeak 200n --write --map
 
-``--write`` stores the result in ``design/<kit>/sizing.json`` (or the file given), ``--map`` draws the ENC map into ``build/<kit>/enc_map.png``. ``make size`` runs both kits with the channel's figures, writes ``build/<kit>/sizing.json`` and copies the maps into ``doc/figures/``. Values take the usual suffixes (``2p``, ``2pF``, ``200n``, ``42u``).
+``--write`` stores the result in ``design/<kit>/sizing.json`` (or the file given), ``--map`` draws the ENC map into ``build/<kit>/enc_map.png``. ``make size`` runs both kits with the figures of the plan, writes ``build/<kit>/sizing.json`` and copies the maps into ``doc/figures/``. ``make sizing`` sizes the SKY130 channel's input device with the channel's own figures and writes ``design/sky130/sizing.json``, from which its schematic takes the device (see "The SKY130 channel" below). Values take the usual suffixes (``2p``, ``2pF``, ``200n``, ``42u``).
+
+``kisaro predict --kit sky130 --netlist FILE`` then predicts the ENC of a whole channel netlist and compares it with ngspice (see "Prediction").
 
 =======================  ======================================================================
 Option                   Meaning
@@ -18,8 +20,9 @@ Option                   Meaning
 ``--cf``                 feedback capacitance, 100 fF by default
 ``--cpar``               other capacitance at the input node, 0 by default
 ``--leakage``            detector leakage current, whose shot noise is added, 0 by default
-``--feedback-current``   shot-noise current of the feedback element; without it the feedback
-                         is a resistor of 20 peaking times over Cf with its thermal noise
+``--feedback-current``   shot-noise current of the feedback element, 0 for a noiseless one;
+                         without it the feedback is a resistor of 20 peaking times over Cf
+                         with its thermal noise
 ``--rho-range``          grid of the normalised overdrive, the kit's by default
 ``--width-range``        grid of the total width, 1 um to 5000 um by default
 ``--points``             grid points on each axis, 200 by default
@@ -61,7 +64,9 @@ The flicker term goes beyond the reference, which has none, because both kits ca
 Figures of merit
 ----------------
 
-The detector delivers its charge as a rectangular current of 10 ns, whose spectrum per unit charge is P(f) = sinc(f T). For an input noise density Sn(f), the matched filter bound is ENC_mfb^2 = 1 / (integral of |P|^2/Sn dw/2pi over all w), which for a one-sided density is 1 / (4 integral of |P|^2/Sn df over f > 0). It is the least ENC that any filter can reach, and it is finite only because the parallel noise is not zero. Kisaro integrates it from 1 Hz to 100 GHz on a log grid and adds the flat part below 1 Hz.
+The detector delivers its charge as a rectangular current of 10 ns, whose spectrum per unit charge is P(f) = sinc(f T). For an input noise density Sn(f), the matched filter bound is ENC_mfb^2 = 1 / (integral of |P|^2/Sn dw/2pi over all w), which for a one-sided density is 1 / (4 integral of |P|^2/Sn df over f > 0). It is the least ENC that any filter can reach, and it is finite only because the parallel noise is not zero. Kisaro integrates it from 1 Hz to 100 GHz on a log grid and adds the part below 1 Hz with the spectrum held at its value at 1 Hz.
+
+That part is right only where the spectrum is flat below 1 Hz. Every term but the parallel noise rises with frequency (the 1/f term as f^(2-af), the others as f^2, and ``kisaro size`` refuses a fit whose af is 2 or more), so below 1 Hz the spectrum lies between its value at 1 Hz and the parallel noise alone. Kisaro therefore computes at each point a second, least bound with the parallel noise alone below 1 Hz, and counts a point as decided where the least bound lies within 1 % of the bound. Without parallel noise the least bound is zero, because the bound's integral of |P|^2/Sn grows without limit when the spectrum falls towards zero frequency. ``kisaro size`` fails when a kept point that is not decided is the optimum or has a least bound below the optimum's bound, and its message gives that point's parallel noise and 1/f term at 1 Hz and asks for the detector leakage or the feedback element's noise. A zero ``--feedback-current`` with no leakage fails this way. On SKY130 at 42 uW, 2 pF and 205 ns the condition flipped between feedback currents of 2.701e-16 A and 2.702e-16 A in a scratch bisection of 24 December 2026 with the committed fit (its script is not committed). Just above it, in the 2.8e-16 A case of ``tests/cases/kisaro/flat_bound.txt``, the 1/f term at 1 Hz is already 0.67 of the parallel noise, and the bound is still decided, because only a small part of its information comes from below 1 Hz.
 
 ENC_crrc is the ENC of an ideal CR-RC after an ideal charge integrator, integrated over the specification's noise band of 1 kHz to 1 GHz. Its time constant tau is chosen so that the response to the 10 ns pulse peaks at the given peaking time after the start of the pulse, tau = -T / ln(1 - T/tpeak), 195 ns for 200 ns. The shaper efficiency is ENC_mfb/ENC_crrc. For white series and parallel noise and a short pulse, ENC_mfb^2 is e_n i_n Cin and ENC_crrc^2 is (e^2/8)(e_n^2 Cin^2/tau + i_n^2 tau), so a CR-RC at its best tau reaches 0.736 of the bound; ``tests/test_bound.py`` checks both closed forms.
 
@@ -70,22 +75,22 @@ Fit
 
 ``kisaro fit`` simulates the device at each length of ``kits/<kit>/kit.toml`` with four fingers of the channel's finger width (10 um on SKY130, 5 um on SG13G2) at Vds = 0.6 V, typical corner, 27 C. Each length takes three ngspice runs in batch mode with one thread: a DC sweep of Vgs in 5 mV steps at Vds = 0.6 V and at Vds = 0, the same sweep at the ff corner and 85 C for the headroom, and one deck of noise runs at seven drain current densities from 0.01 to 10 uA/um. The runs share a pool of as many workers as ``nproc`` gives, each in its own folder under ``build/runs/<kit>/``, and a fit stops with an error above 100 runs. Nothing in the fit is random.
 
-================  ==============================================================================
-Constant          How it is fitted
-================  ==============================================================================
-Esat, vsat, n     least squares of log gm/Id over 0.01 to 30 uA/um, gm taken as the slope of the
-                  swept current, so that it is the terminal gm
-Vth               the mean of Vgs less the model's overdrive over the same points
-Cox, Cov, kc      linear least squares of the gate capacitance to source and bulk for each kc of a
-                  log grid, alternated four times with the current law
-Cgdo              the median gate-drain capacitance per width
-shot, gamma/alpha least squares of Sid/(4kT gm) against the inversion share
-alpha             the mean of gm over the gate-source conductance at Vds = 0
-delta             the geometric mean over the biases of the value that gives the gate noise
-c                 the mean over the biases
-kf, af, kb        slope and level of the gate-referred 1/f noise from 10 Hz to 10 kHz, with a power
-                  law in the current density
-================  ==============================================================================
+==================  ==============================================================================
+Constant            How it is fitted
+==================  ==============================================================================
+Esat, vsat, n       least squares of log gm/Id over 0.01 to 30 uA/um, gm taken as the slope of the
+                    swept current, so that it is the terminal gm
+Vth                 the mean of Vgs less the model's overdrive over the same points
+Cox, Cov, kc        linear least squares of the gate capacitance to source and bulk for each kc of a
+                    log grid, alternated four times with the current law
+Cgdo                the median gate-drain capacitance per width
+shot, gamma/alpha   least squares of Sid/(4kT gm) against the inversion share
+alpha               the mean of gm over the gate-source conductance at Vds = 0
+delta               the geometric mean over the biases of the value that gives the gate noise
+c                   the mean over the biases
+kf, af, kb          slope and level of the gate-referred 1/f noise from 10 Hz to 10 kHz, with a power
+                    law in the current density
+==================  ==============================================================================
 
 On SKY130 the drain noise is the white level of ``.noise`` at 100 MHz with the drain current sensed by a 0 V source and a noiseless current-controlled voltage source, the gate noise is sensed the same way in the gate lead, and c follows from a third run with 2 pF at the gate, biased through a 1e12 H inductor. On SG13G2 the PSP operating point gives ``sid``, ``sig`` and ``cigid``. Note that ``sig`` is the induced gate noise density at 1 kHz, in A^2/Hz, not a density per hertz squared: ngspice's ``.noise`` gate current equals sig (f/1 kHz)^2 at 10 MHz and 100 MHz.
 
@@ -177,7 +182,7 @@ points dropped          length 31520, valid 13655,  length 31894, valid 20464,
                         headroom 6195               headroom 19785
 ======================  ==========================  ==========================
 
-On SKY130 the optimum lies inside the kept region and nothing holds it. It is close to the channel's hand-sized input device (120 um by 0.25 um), and the ENC surface is flat: ENC_mfb stays within 10 % of its least value over widths of 12 um to 670 um along the band of legal lengths (the grid of ``make size``). On SG13G2 the headroom holds the optimum. Without the follower (a plain output at Vgs) the kept region shrinks to short, narrow devices at high density: a scratch run of the same day with ``followers = 0`` in a copy of the kit's settings put the optimum at 14.2 um by 0.13 um with 204 e- of ENC_crrc, held by the length limit and the headroom.
+On SKY130 the optimum lies inside the kept region and nothing holds it. It is close to the channel's first input device (120 um by 0.25 um), which was sized without Kisaro, and the ENC surface is flat: ENC_mfb stays within 10 % of its least value over widths of 12 um to 670 um along the band of legal lengths (the grid of ``make size``). On SG13G2 the headroom holds the optimum. Without the follower (a plain output at Vgs) the kept region shrinks to short, narrow devices at high density: a scratch run of the same day with ``followers = 0`` in a copy of the kit's settings put the optimum at 14.2 um by 0.13 um with 204 e- of ENC_crrc, held by the length limit and the headroom.
 
 .. figure:: figures/enc_map_sky130.png
    :width: 80%
@@ -189,12 +194,59 @@ On SKY130 the optimum lies inside the kept region and nothing holds it. It is cl
 
    The same on SG13G2, with one follower lifting the cascode node.
 
-ENC_mfb and ENC_crrc cover the input device, the feedback and the detector only. The load, the cascode and the shaper of the channel add to the channel's ENC; the prediction of the whole channel is not built yet.
+ENC_mfb and ENC_crrc cover the input device, the feedback and the detector only. The load, the cascode and the shaper of the channel add to the channel's ENC, which ``kisaro predict`` gives (see "Prediction").
+
+The SKY130 channel
+------------------
+
+``make sizing`` sizes the SKY130 channel's input device for the channel as it is drawn: the drain power of its input branch, 38.8 uW (32.4 uA at tt, ``input_id_ua`` of ``kisaro predict`` on the schematic), the 2 pF detector, 200 ns, the feedback capacitor XCF of 117 fF (its value at tt in the same run) and a feedback current of 3.3 nA, the ``feedback_shot_na`` that the same run gives for the feedback transconductor. Its run of 24 December 2026 gave:
+
+=======================  ==========================================
+Figure                   SKY130 channel
+=======================  ==========================================
+rho                      0.0831
+W, L                     101.7 um, 0.2475 um
+drawn                    2 x 5 fingers of 10.175 um, L 0.25 um
+Vgs at tt                0.499 V
+gm, Cgs, Cgd (model)     766 uS, 126 fF, 26 fF
+ENC_mfb                  125.0 e-
+ENC_crrc                 186.5 e-
+efficiency               0.670
+bound                    none
+gm error at the drawn    +1.5 %
+Cgs error at the drawn   -0.8 %
+=======================  ==========================================
+
+ENC_mfb is higher than the 96.8 e- at 42 uW with the 40 MOhm resistor, because the transconductor's 3.3 nA of shot noise, 1.06e-27 A^2/Hz, is 2.6 times the resistor's parallel noise, and the power is lower. The schematic draws the device as the file says, two instances XM1A and XM1B of 50.875 um in 5 fingers, and ``tests/test_sizing_file.py`` compares the xschem netlist with the file and runs ``kisaro size`` again with the arguments of ``make sizing`` to check that the file is what they give now.
+
+Prediction
+----------
+
+``kisaro predict`` puts the channel netlist into the fixture of ``benches/<kit>/predict.spice`` (the 2 pF detector, the load and a current source at ``in``) and runs one ngspice deck at the kit's typical corner and 27 C, or at the corner of a header file given with ``--header``: an operating point, a noise analysis from 1 kHz to 1 GHz at 50 points per decade that keeps the spectrum of every device on the input node, and the transient of a 1 fC charge in 10 ns, as the ``noise`` bench runs them. The input device is every MOS device whose gate is on ``in``, found in the flattened netlist, so the fingers of an extracted netlist count as one device.
+
+The input device enters only through Kisaro's model. From the netlist the prediction takes the drawn width and length and, from the operating point, the total drain current. The model gives gm, Cgs and Cgd at that bias and the input-referred terms of "Noise at the input node", with Cin made of the model's Cgs and Cgd and every other capacitance on the input node read from the operating point: the detector, XCF, the terminals of the other devices and, on an extracted netlist, the wiring. Every other device of the channel enters through ngspice's noise of that device at the netlist's operating point, taken at the output as the noise analysis gives it. Its transfer to the output is the channel's own, so the load and cascode at the input drain are referred through the netlist's gm of the input device, the feedback devices sit in parallel at the input, and the shaper's devices are referred through the CSA's gain, each as the channel really does it. The prediction therefore tests the model of the input device, and nothing else.
+
+Two shaper weightings are printed. ``enc_crrc_e`` weighs the input device's terms by the ideal CR-RC of ENC_crrc, with the channel's own peaking time taken from the 1 fC transient, and adds the other devices in quadrature. ``enc_shaper_e`` weighs them by the channel's own transfer from the input current to the output, the ratio of ngspice's output noise to its input-referred noise in the same run, and divides by the 1 fC amplitude as the ``noise`` bench does. The other devices cannot be put through the ideal CR-RC: referred to the input through the channel's transfer, which falls fast above the channel's band, the noise of the buffer and of the last pole grows without bound, while the ideal CR-RC falls only as the square of the frequency. The ``prediction`` row takes ``enc_crrc_e`` as ``enc_predicted_e``, as the plan sets it, and ``enc_error_pct`` is 100 |predicted - simulated| / simulated, with ngspice's ENC of the same run as ``enc_simulated_e``.
+
+==========================================  ===========  ===========  ===========
+Run, at tt with 1 pF                        simulated    crrc         shaper
+==========================================  ===========  ===========  ===========
+schematic, first 120 um device              262.2 e-     260.9 e-     265.7 e-
+                                                         (0.51 %)     (1.33 %)
+schematic, Kisaro's 101.75 um device        261.2 e-     260.2 e-     265.0 e-
+                                                         (0.41 %)     (1.44 %)
+extracted, Kisaro's 101.75 um device        269.6 e-     267.7 e-     275.2 e-
+                                                         (0.68 %)     (2.08 %)
+==========================================  ===========  ===========  ===========
+
+The schematic rows are runs of ``kisaro predict`` on ``build/sky130/csa_shaper.spice`` of 24 December 2026, before and after the device was drawn from ``design/sky130/sizing.json``. The extracted row is the ``predict`` bench of the whole sign-off run of the same day. Through the channel's own transfer the model's input device gives 192.4 e- on the extracted netlist against ngspice's 184.3 e-, 4.4 % high. At the drawn size the model's gm lies 1.5 % above ngspice's and its Cgs 0.8 % below, so most of the excess lies in the model's drain noise factor at this bias. Through the ideal CR-RC the same terms give 181.6 e-, because an ideal CR-RC of the channel's peaking time passes 5.6 % less of them than the channel's own transfer does. The crrc weighting is thus closer partly by cancellation, and the shaper weighting is the fairer test of the model alone; both lie well inside 25 %. The terms beside ngspice's per-device noise are in the channel document.
+
+The same run prints ``feedback_shot_na``, the shot-noise current 2qI that gives the noise of the other MOS devices on the input (the feedback transconductor's XT1 and XT5 and the start-up device XK1) at the ideal CR-RC's centre frequency, 1/(2 pi tau). It was 3.30 nA on the schematic and 3.56 nA on the extracted netlist. In a scratch run of the schematic that wrote each of the three devices' spectra, XT5 alone gave 2.9 nA of it, against its DC current of 1.7 nA, and XT1 0.25 nA to 0.4 nA from 100 kHz to 1 MHz.
 
 Checks
 ------
 
-``tests/test_model.py`` and ``tests/test_bound.py`` compare every formula at one point with a hand calculation: equations (1) and (2), the weak-inversion limit, the drain, gate, flicker and parallel noise, the CR-RC ENC and the bound in their closed forms. ``tests/test_noise_ngspice.py`` simulates one device near each kit's optimum with 2 pF and 100 fF at its gate, biased through the 40 MOhm feedback resistor, and compares ngspice's equivalent input current with the model's. In its run of 24 December 2026 the model's ENC_crrc was 3.2 % above ngspice's on SKY130 and 2.6 % above on SG13G2, its ENC_mfb 1.8 % and 1.9 % above, and its input noise density within 7.6 % and 6.0 % from 1 kHz to 100 MHz; the test allows 6 % on the ENC. At 1 GHz the model's density is 33 % and 47 % higher, because ngspice's device has more than a quasi-static response there; a density 47 % higher above 100 MHz raises the ENC_crrc of a white series noise by 0.2 %. ``tests/test_fit.py`` refits 0.5 um on each kit and compares every constant with the committed file, recovers known constants from synthetic points, and tests the valid region and the product law. ``tests/test_sweep.py`` and ``tests/test_cli.py`` test each reason to drop a point just inside and just past its limit, the choice of the optimum and its bound in both orders, the grid edges, and bad input.
+``tests/test_model.py`` and ``tests/test_bound.py`` compare every formula at one point with a hand calculation: equations (1) and (2), the weak-inversion limit, the drain, gate, flicker and parallel noise, the CR-RC ENC, the bound and its least value below 1 Hz in their closed forms. ``tests/test_noise_ngspice.py`` simulates one device near each kit's optimum with 2 pF and 100 fF at its gate, biased through the 40 MOhm feedback resistor, and compares ngspice's equivalent input current with the model's. In its run of 24 December 2026 the model's ENC_crrc was 3.2 % above ngspice's on SKY130 and 2.6 % above on SG13G2, its ENC_mfb 1.8 % and 1.9 % above, and its input noise density within 7.6 % and 6.0 % from 1 kHz to 100 MHz; the test allows 6 % on the ENC. At 1 GHz the model's density is 33 % and 47 % higher, because ngspice's device has more than a quasi-static response there; a density 47 % higher above 100 MHz raises the ENC_crrc of a white series noise by 0.2 %. ``tests/test_fit.py`` refits 0.5 um on each kit and compares every constant with the committed file, recovers known constants from synthetic points, and tests the valid region and the product law. ``tests/test_predict.py`` tests ``enc_error_pct`` with predictions just past 25 % low and high, an exact one and garbled figures, the ENC of the other devices and of an input device with four times the model's noise power against a closed form, the ideal CR-RC against the closed form of white noise, the finding of the input side on small netlists of its own (``tests/cases/predict/``), missing and garbled runs, and one prediction of the schematic. ``tests/test_sweep.py`` and ``tests/test_cli.py`` test each reason to drop a point just inside and just past its limit, the choice of the optimum and its bound in both orders, the grid edges, the points where 1 Hz does not decide the bound (the cases of ``tests/cases/kisaro/flat_bound.txt``, just on each side of the condition), and bad input.
 
 Weak points
 -----------

@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from kisaro import fit, kits, noise, size, spice, sweep, units
+from kisaro import fit, kits, noise, predict, size, spice, sweep, units
 from kisaro.model import ROOM_K
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,9 +30,10 @@ def parser():
     sizing.add_argument("--cf", default="100f", help="feedback capacitance (F)")
     sizing.add_argument("--cpar", default="0", help="other capacitance at the input (F)")
     sizing.add_argument("--leakage", default="0", help="detector leakage current (A)")
-    sizing.add_argument("--feedback-current", default="0",
-                        help="shot-noise current of the feedback element (A); without it the "
-                             "feedback is a resistor of 20 peaking times over Cf")
+    sizing.add_argument("--feedback-current",
+                        help="shot-noise current of the feedback element (A), 0 for a "
+                             "noiseless one; without it the feedback is a resistor of 20 "
+                             "peaking times over Cf")
     sizing.add_argument("--points", type=int, default=sweep.GRID_POINTS,
                         help="grid points on each axis")
     sizing.add_argument("--rho-range", nargs=2, help="grid of rho, the kit's by default")
@@ -45,6 +46,21 @@ def parser():
                                                              "or the file given")
     sizing.add_argument("--no-check", action="store_true",
                         help="skip the ngspice operating point at the drawn size")
+    predicting = commands.add_parser("predict", help="the channel's ENC at tt by Kisaro's "
+                                     "model of the input device, against ngspice .noise")
+    predicting.add_argument("--kit", required=True)
+    predicting.add_argument("--netlist", required=True, help="netlist of the channel")
+    predicting.add_argument("--top", default="csa_shaper", help="subcircuit of the channel")
+    predicting.add_argument("--template", help="deck with a title line and the fixture, "
+                                               "benches/KIT/predict.spice by default")
+    predicting.add_argument("--header", help="file with the models, temperature and vdd; "
+                                             "the kit's typical corner by default")
+    predicting.add_argument("--dir", help="run folder, build/KIT/predict by default")
+    predicting.add_argument("--param", action="append", default=[], metavar="NAME=NUMBER",
+                            help="value for a .param line of the template, such as the load")
+    predicting.add_argument("--weighting", choices=predict.WEIGHTINGS, default="crrc",
+                            help="shaper weighting of the predicted ENC: an ideal CR-RC of "
+                                 "the channel's peaking time, or the channel's own transfer")
     return top
 
 
@@ -55,11 +71,14 @@ def front_end(arguments):
     cpar = units.parse(arguments.cpar, "F", "--cpar")
     if cpar < 0:
         raise ValueError(f"--cpar must not be negative, not {arguments.cpar}")
-    feedback_current = units.parse(arguments.feedback_current, "A", "--feedback-current")
-    if feedback_current < 0:
-        raise ValueError(f"--feedback-current must not be negative, not "
-                         f"{arguments.feedback_current}")
-    resistance = float("inf") if feedback_current else FEEDBACK_RATIO * tpeak / cf
+    if arguments.feedback_current is None:
+        feedback_current, resistance = 0.0, FEEDBACK_RATIO * tpeak / cf
+    else:
+        feedback_current = units.parse(arguments.feedback_current, "A", "--feedback-current")
+        if feedback_current < 0:
+            raise ValueError(f"--feedback-current must not be negative, not "
+                             f"{arguments.feedback_current}")
+        resistance = float("inf")
     front = noise.FrontEnd(cdet=cdet, cf=cf, cpar=cpar,
                            leakage=units.parse(arguments.leakage, "A", "--leakage"),
                            feedback_resistance=resistance, feedback_current=feedback_current,
@@ -104,11 +123,14 @@ def run_size(arguments):
                                rho_range=rho_range, width_range=width_range,
                                run_check=not arguments.no_check)
     optimum, drawn = report["optimum"], report["drawn"]
-    print(f"dropped points: " + ", ".join(f"{k} {v}" for k, v in report["dropped"].items()))
+    print("dropped points: " + ", ".join(f"{k} {v}" for k, v in report["dropped"].items()))
     print(f"optimum: rho {optimum['rho']:.4g}, W {optimum['width_um']:.1f} um, "
           f"L {optimum['length_um']:.3f} um, Vgs {optimum['vgs']:.3f} V, "
           f"gm {optimum['gm_us']:.0f} uS, Cgs {optimum['cgs_ff']:.0f} fF")
     print(f"bound: {', '.join(report['bound'])}")
+    low = report["lowest_frequency"]
+    print(f"at {low['frequency_hz']:g} Hz: parallel noise {low['parallel_a2_hz']:.3g} A^2/Hz, "
+          f"1/f term {low['flicker_a2_hz']:.3g} A^2/Hz, least bound {optimum['enc_least_e']:.1f} e-")
     print(f"enc_mfb = {optimum['enc_mfb_e']:.1f} e-, enc_crrc = {optimum['enc_crrc_e']:.1f} e-, "
           f"efficiency {optimum['efficiency']:.3f}")
     print(f"drawn: {drawn['instances']} x {drawn['fingers_per_instance']} fingers of "
@@ -126,6 +148,14 @@ def run_size(arguments):
         path = Path(arguments.map or ROOT / "build" / kit.name / "enc_map.png")
         size.enc_map(result, report, path)
         print(f"kisaro size: wrote {path}")
+
+
+def run_predict(arguments):
+    figures = predict.run(arguments.kit, arguments.netlist, template=arguments.template,
+                          header=arguments.header, folder=arguments.dir, top=arguments.top,
+                          params=arguments.param, weighting=arguments.weighting)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def joined(argv):
@@ -147,10 +177,12 @@ def main(argv=None):
     try:
         if arguments.command == "fit":
             run_fit(arguments)
+        elif arguments.command == "predict":
+            run_predict(arguments)
         else:
             run_size(arguments)
     except (ValueError, kits.KitError, fit.FitError, sweep.SweepError, size.SizeError,
-            spice.SpiceError, spice.MeasureError) as error:
+            spice.SpiceError, spice.MeasureError, predict.PredictError) as error:
         print(f"kisaro {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -80,6 +80,61 @@ def printed_values(log, names):
     return found
 
 
+# Deck lines and templates
+
+def instance_nets(line):
+    """Nets and model of an X or M line: the words before the first parameter.
+
+    Parameters may hold quoted expressions with spaces (xschem writes
+    ad='int((nf+1)/2) * W/nf * 0.29'), so everything from the first word with
+    an equals sign on is dropped.
+    """
+    words = line.split()
+    for index, word in enumerate(words):
+        if "=" in word:
+            words = words[:index]
+            break
+    if len(words) < 3:
+        raise SpiceError(f"instance line without nets and a model: {line.strip()}")
+    return words[1:-1], words[-1].lower()
+
+
+def read_template(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SpiceError(f"{path}: cannot read ({error.strerror})") from None
+    body = [line for line in lines[1:] if line.strip().lower() not in (".end", "")]
+    if not lines or not lines[0].startswith("*"):
+        raise SpiceError(f"{path}: the first line must be a title line starting with '*'")
+    if any(line.strip().lower().startswith(".control") for line in body):
+        raise SpiceError(f"{path}: the template must hold no .control block")
+    return lines[0], body
+
+
+# A number as ngspice reads it, with its scale suffix
+PARAM_VALUE = re.compile(NUMBER.pattern + "[a-zA-Z]*")
+
+
+def set_params(body, params):
+    """Give the template's own .param lines the values of --param NAME=VALUE.
+
+    A name that the template does not define on exactly one .param line of its own is an
+    error, so that a mistyped name cannot leave the template's value in place.
+    """
+    body = list(body)
+    for item in params:
+        name, sep, value = (part.strip() for part in item.partition("="))
+        if not sep or not re.fullmatch(r"[A-Za-z_]\w*", name) or not PARAM_VALUE.fullmatch(value):
+            raise SpiceError(f"--param '{item}' is not NAME=NUMBER")
+        line = re.compile(rf"\.param\s+{re.escape(name)}\s*=\s*\S+", re.IGNORECASE)
+        found = [k for k, text in enumerate(body) if line.fullmatch(text.strip())]
+        if len(found) != 1:
+            raise SpiceError(f"the template sets {name} on {len(found)} .param lines of its own, not 1")
+        body[found[0]] = f".param {name}={value}"
+    return body
+
+
 # Tables
 
 def parse_number(field, where):

@@ -310,9 +310,9 @@ mult=1}
 C {devices/lab_pin.sym} 720 -230 1 0 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 700 -200 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 60 0 1 {name=M1A
-W=60
+W=50.875
 L=0.25
-nf=6
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -326,9 +326,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 740 90 3 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 60 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 60 0 0 {name=M1B
-W=60
+W=50.875
 L=0.25
-nf=6
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

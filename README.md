@@ -1,10 +1,10 @@
 # Kisaro
 
-Kisaro sizes the input transistor of a charge-sensitive amplifier (CSA) followed by a CR-RC shaper. It applies the quasi-static noise method of "Low Noise Amplifier Design for Ultra-WideBand Radio" and judges the noise by a matched-filter bound against the detector's charge pulse. `kisaro fit` fits the model's constants to ngspice runs of the kit's input device (SKY130 nfet_01v8_lvt, SG13G2 sg13_lv_nmos) into `kits/<kit>/fit.json`, and `kisaro size` sweeps the normalised overdrive and the width at fixed drain power and reports the optimum, the bound that holds it and the model's error against ngspice at the drawn size. The method, the fitted constants of both kits and the optimum for the channel are in `doc/method.rst`.
+Kisaro sizes the input transistor of a charge-sensitive amplifier (CSA) followed by a CR-RC shaper. It applies the quasi-static noise method of "Low Noise Amplifier Design for Ultra-WideBand Radio" and judges the noise by a matched-filter bound against the detector's charge pulse. `kisaro fit` fits the model's constants to ngspice runs of the kit's input device (SKY130 nfet_01v8_lvt, SG13G2 sg13_lv_nmos) into `kits/<kit>/fit.json`, `kisaro size` sweeps the normalised overdrive and the width at fixed drain power and reports the optimum, the bound that holds it and the model's error against ngspice at the drawn size, and `kisaro predict` gives a whole channel's ENC with the input device from the model and compares it with ngspice `.noise` of the same netlist. The method, the fitted constants of both kits and the optimum for the channel are in `doc/method.rst`.
 
 This repository also holds the first product the method is meant for.
 
-That product is `csa_shaper`, one channel for a 2 pF detector at 1.2 V on SKY130. It contains the CSA with a current-limited transconductor as its DC feedback, which carries detector leakage of either sign, a shaper with one CR differentiator, an integrating pole in the feedback of a two-stage amplifier and an RC integrating pole behind it, an output buffer with local feedback that drives loads of 0.2 pF to 2 pF, and its own weak-inversion PTAT bias with a start-up circuit. Every resistor is the kit's high_po, whose ngspice model carries thermal noise and a temperature coefficient. The schematics, drawn in xschem under `design/sky130/`, are the circuit source; the layout is a Magic Tcl script under `layout/sky130/`, and the ngspice testbenches are under `benches/sky130/`. The design, its hand calculations and the figures of the last sign-off run are in `doc/channel_sky130.rst`, the layout generator is described in `doc/layout_sky130.rst`, and `doc/design_review.rst` holds the review table with the test or run that covers each case.
+That product is `csa_shaper`, one channel for a 2 pF detector at 1.2 V on SKY130. It contains the CSA, whose input device is the one that Kisaro sizes for it (`design/sky130/sizing.json`), with a current-limited transconductor as its DC feedback, which carries detector leakage of either sign, a shaper with one CR differentiator, an integrating pole in the feedback of a two-stage amplifier and an RC integrating pole behind it, an output buffer with local feedback that drives loads of 0.2 pF to 2 pF, and its own weak-inversion PTAT bias with a start-up circuit. Every resistor is the kit's high_po, whose ngspice model carries thermal noise and a temperature coefficient. The schematics, drawn in xschem under `design/sky130/`, are the circuit source; the layout is a Magic Tcl script under `layout/sky130/`, and the ngspice testbenches are under `benches/sky130/`. The design, its hand calculations and the figures of the last sign-off run are in `doc/channel_sky130.rst`, the layout generator is described in `doc/layout_sky130.rst`, and `doc/design_review.rst` holds the review table with the test or run that covers each case.
 
 ## Tools you need
 
@@ -28,11 +28,11 @@ The second installs the Python environment in `build/venv` and passes the tests:
 
     make test
 
-`make fit` refits both kits (76 s on 8 cores in the run of 24 December 2026 that wrote the committed fits) and `make size` sizes the input device of both kits for the channel (42 uW, 2 pF, 200 ns), writing `build/<kit>/sizing.json` and the ENC maps that `doc/method.rst` shows into `doc/figures/`. `build/venv/bin/kisaro size --help` lists the options. `make netlist` writes the schematic netlist to `build/sky130/csa_shaper.spice`, `make layout` writes the GDS to `build/sky130/layout/csa_shaper.gds`, and `make views` writes an SVG of each schematic to `doc/views/sky130/`. While you change the circuit, `signoff sim signoff/csa_shaper_sky130.toml BENCH --corner tt --schematic` runs one bench on the schematic.
+`make fit` refits both kits (76 s on 8 cores in the run of 24 December 2026 that wrote the committed fits) and `make size` sizes the input device of both kits for the figures of the plan (42 uW, 2 pF, 200 ns), writing `build/<kit>/sizing.json` and the ENC maps that `doc/method.rst` shows into `doc/figures/`. `make sizing` sizes the SKY130 channel's input device with the channel's own figures and writes `design/sky130/sizing.json`; when it changes, draw XM1A and XM1B of `design/sky130/csa.sch` as the file says, since a test compares the two. `build/venv/bin/kisaro size --help` lists the options. `make netlist` writes the schematic netlist to `build/sky130/csa_shaper.spice`, `make layout` writes the GDS to `build/sky130/layout/csa_shaper.gds`, and `make views` writes an SVG of each schematic to `doc/views/sky130/`. While you change the circuit, `signoff sim signoff/csa_shaper_sky130.toml BENCH --corner tt --schematic` runs one bench on the schematic.
 
 ## Sign-off
 
-`signoff run signoff/csa_shaper_sky130.toml` checks DRC, LVS and extraction, then runs the `op`, `pulse`, `noise`, `mc`, `startup`, `stb`, `stb_buffer`, `load`, `leakage`, `feedback` and `rate` benches at every corner on the extracted netlist. Every deck takes the output load from its parameter `cload`, 1 pF unless a row sets it, and rows of the project's own repeat the specification's ENC, gain, peaking and INL limits with 0.2 pF and 2 pF. The `load` bench gives the change of the peaking time with 0.2 pF and 2 pF against 1 pF at tt. The last three put a DC current of -2 nA to +2 nA on the input, measure the CSA's decay time and the ENC with 1 nA of leakage, and send ten 20 fC charges at 50 kHz; the specification names neither leakage nor rate, so their rows are the project's own. The `stb` bench is a command, `python3 -m kisaro.bench.stb`, that breaks the shaper amplifier's loop at the gates of its input pair and gives the phase margin by voltage and current injection; `stb_buffer` breaks the output buffer's local loop at the gate of its sink in the same way. Only a last line of `SIGNOFF PASS` means that the channel is signed off. `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, with its reason. The specification's limits are in `signoff/csa_shaper_sky130.limits.toml`, a locked copy that is never edited.
+`signoff run signoff/csa_shaper_sky130.toml` checks DRC, LVS and extraction, then runs the `op`, `pulse`, `noise`, `mc`, `startup`, `stb`, `stb_buffer`, `load`, `leakage`, `feedback` and `rate` benches at every corner on the extracted netlist, and the `predict` bench at tt, which runs `kisaro predict` on the same netlist and prints `enc_error_pct`, the prediction's error against ngspice. Every deck takes the output load from its parameter `cload`, 1 pF unless a row sets it, and rows of the project's own repeat the specification's ENC, gain, peaking and INL limits with 0.2 pF and 2 pF. The `load` bench gives the change of the peaking time with 0.2 pF and 2 pF against 1 pF at tt. The last three put a DC current of -2 nA to +2 nA on the input, measure the CSA's decay time and the ENC with 1 nA of leakage, and send ten 20 fC charges at 50 kHz; the specification names neither leakage nor rate, so their rows are the project's own. The `stb` bench is a command, `python3 -m kisaro.bench.stb`, that breaks the shaper amplifier's loop at the gates of its input pair and gives the phase margin by voltage and current injection; `stb_buffer` breaks the output buffer's local loop at the gate of its sink in the same way. Both sweep from 1 Hz to 1 GHz and take the least margin over every crossing of unit loop gain, because the buffer's loop crosses twice. Only a last line of `SIGNOFF PASS` means that the channel is signed off; the SKY130 channel's run has ended so since the `predict` bench was built (see `doc/channel_sky130.rst`, "Results"). `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, with its reason. The specification's limits are in `signoff/csa_shaper_sky130.limits.toml`, a locked copy that is never edited.
 
 `signoff/csa_shaper_sky130_records.toml` holds the benches behind figures of the channel document that no row holds: the CSA headroom with leakage, the start-up device's current and charge, the recovery from 200 fC, the noise share of each device and the pole capacitor's change during a pulse. They name devices of the schematic, so run them with `signoff sim signoff/csa_shaper_sky130_records.toml BENCH --schematic`; they are not part of the sign-off run. `signoff/csa_shaper_sky130_rc.toml` is the same configuration with wire resistance in the extraction; a pulse run there takes over an hour per corner, so it is run with `signoff sim` outside the sign-off run, and its figures stand in the channel document.
 
