@@ -22,7 +22,7 @@ SIZE_ARGS := --power 42u --cdet 2p --tpeak 200n
 # shot-noise current of its feedback devices that kisaro predict gives at tt
 SKY130_SIZING_ARGS := --power 38.8u --cdet 2p --tpeak 200n --cf 117f --feedback-current 3.3n
 
-.PHONY: all netlist views layout signoff test fit size sizing clean
+.PHONY: all netlist views layout signoff test fit size sizing characterise clean
 all: netlist layout
 
 netlist: netlist-sky130
@@ -41,6 +41,34 @@ signoff: $(VENV)/installed netlist layout
 	$(MAKE) --no-print-directory views-sky130 SKY130_VIEWS_DIR=build/sky130/views
 	PATH=$(abspath $(VENV))/bin:$$PATH \
 		signoff run signoff/csa_shaper_sky130.toml
+
+# Netlist that signoff extracts from the layout, for the characterisation
+SKY130_EXTRACTED := build/signoff/csa_shaper_sky130/netlists/csa_shaper.spice
+
+$(SKY130_EXTRACTED): $(SKY130_GDS) $(VENV)/installed
+	PATH=$(abspath $(VENV))/bin:$$PATH \
+		signoff run signoff/csa_shaper_sky130.toml --only pex
+	@test -s $@ || { echo "characterise: signoff wrote no $@" >&2; exit 1; }
+
+# Datasheet of a kit's channel under CACE, from the schematic and the extracted netlist;
+# CHARACTERISE_CORNERS=tt keeps it to some corners
+KIT ?= sky130
+CHARACTERISE_CORNERS ?=
+CACE_DIR := build/cace/$(KIT)
+CHARACTERISE = PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) -m kisaro.characterise run \
+	--kit $(KIT) --config signoff/csa_shaper_$(KIT).toml \
+	$(if $(CHARACTERISE_CORNERS),--corners $(CHARACTERISE_CORNERS))
+
+characterise: $(VENV)/installed
+	@test -f cace/$(KIT)/csa_shaper.yaml || \
+		{ echo "characterise: no CACE datasheet for kit $(KIT) yet" >&2; exit 1; }
+	$(MAKE) --no-print-directory netlist layout $(SKY130_EXTRACTED)
+	@mkdir -p $(HOME)/.xschem
+	$(CHARACTERISE) --source schematic --netlist $(SKY130_NETLIST) --dir $(CACE_DIR)/schematic
+	$(CHARACTERISE) --source pex --netlist $(SKY130_EXTRACTED) --dir $(CACE_DIR)/pex
+	$(PYTHON) -m kisaro.datasheet --config signoff/csa_shaper_$(KIT).toml \
+		--datasheet cace/$(KIT)/csa_shaper.yaml --out $(CACE_DIR)/datasheet.md \
+		--results $(CACE_DIR)/schematic/results.json $(CACE_DIR)/pex/results.json
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

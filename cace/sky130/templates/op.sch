@@ -1,0 +1,18 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/code_shown.sym} 0 0 0 0 {name=testbench only_toplevel=false
+value="* op: the op bench under CACE
+* written by cace/sky130/generate.py
+.include CACE\{root\}/build/cace/sky130/corners/CACE\{corner\}.spice
+.option seed=CACE\{seed\}
+.include CACE\{DUT_path\}
+.include CACE\{root\}/CACE\{benches\}/op.spice
+.control
+echo power_uw = $&power_uw >> deck_figures.txt
+shell python3 -m kisaro.characterise figures --config signoff/csa_shaper_sky130.toml --bench op --dir CACE\{simpath\} --out CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data --corner CACE\{corner\} --names power_uw
+.endc
+"}

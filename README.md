@@ -14,9 +14,10 @@ That product is `csa_shaper`, one channel for a 2 pF detector at 1.2 V on SKY130
 | Magic 8.3, Netgen, KLayout | layout, extraction, DRC and LVS (called by `signoff` and `make layout`) |
 | xschem | schematic netlist and views |
 | ngspice 45 | simulation |
-| Python 3.11 with `venv` | the `kisaro` package (NumPy, SciPy, Matplotlib) and its tests |
+| Python 3.11 with `venv` | the `kisaro` package (NumPy, SciPy, Matplotlib, PyYAML) and its tests |
+| CACE 2.13.0 (PyPI package `cace`) | the datasheet, `make characterise` |
 
-The SKY130 and SG13G2 process kits must be installed under `$PDK_ROOT` (default `/opt/pdk`) as `sky130A` and `ihp-sg13g2`; the tests refit one length of each kit's device. The plan names CACE for the datasheets; it is not used yet, and the benches run in `signoff` only.
+The SKY130 and SG13G2 process kits must be installed under `$PDK_ROOT` (default `/opt/pdk`) as `sky130A` and `ihp-sg13g2`; the tests refit one length of each kit's device. `make test` installs CACE into `build/venv` with the other Python packages. The plan names no CACE version; the project pins 2.13.0, the newest that PyPI served on 25 December 2026.
 
 ## Set-up and use
 
@@ -28,7 +29,15 @@ The second installs the Python environment in `build/venv` and passes the tests:
 
     make test
 
-`make fit` refits both kits (76 s on 8 cores in the run of 24 December 2026 that wrote the committed fits) and `make size` sizes the input device of both kits for the figures of the plan (42 uW, 2 pF, 200 ns), writing `build/<kit>/sizing.json` and the ENC maps that `doc/method.rst` shows into `doc/figures/`. `make sizing` sizes the SKY130 channel's input device with the channel's own figures and writes `design/sky130/sizing.json`; when it changes, draw XM1A and XM1B of `design/sky130/csa.sch` as the file says, since a test compares the two. `build/venv/bin/kisaro size --help` lists the options. `make netlist` writes the schematic netlist to `build/sky130/csa_shaper.spice`, `make layout` writes the GDS to `build/sky130/layout/csa_shaper.gds`, and `make views` writes an SVG of each schematic to `doc/views/sky130/`. While you change the circuit, `signoff sim signoff/csa_shaper_sky130.toml BENCH --corner tt --schematic` runs one bench on the schematic.
+`make characterise KIT=sky130` writes the datasheet (see "Datasheet" below). `make fit` refits both kits (76 s on 8 cores in the run of 24 December 2026 that wrote the committed fits) and `make size` sizes the input device of both kits for the figures of the plan (42 uW, 2 pF, 200 ns), writing `build/<kit>/sizing.json` and the ENC maps that `doc/method.rst` shows into `doc/figures/`. `make sizing` sizes the SKY130 channel's input device with the channel's own figures and writes `design/sky130/sizing.json`; when it changes, draw XM1A and XM1B of `design/sky130/csa.sch` as the file says, since a test compares the two. `build/venv/bin/kisaro size --help` lists the options. `make netlist` writes the schematic netlist to `build/sky130/csa_shaper.spice`, `make layout` writes the GDS to `build/sky130/layout/csa_shaper.gds`, and `make views` writes an SVG of each schematic to `doc/views/sky130/`. While you change the circuit, `signoff sim signoff/csa_shaper_sky130.toml BENCH --corner tt --schematic` runs one bench on the schematic.
+
+## Datasheet
+
+`make characterise KIT=sky130` runs CACE on the schematic netlist and on the netlist that `signoff` extracts from the layout, and writes a Markdown datasheet with a plot for each row and a histogram of the Monte Carlo to `build/cace/sky130/datasheet.md`. `CHARACTERISE_CORNERS=tt` keeps the run to the typical corner, as CI does; over every corner it took 10 minutes on 8 cores on 25 December 2026. `doc/datasheet_sky130.md` is the copy of one whole run, which names its date and commit. Only SKY130 has a datasheet yet, so `KIT=sg13g2` stops with a message.
+
+CACE reads `cace/sky130/csa_shaper.yaml`, which `python3 cace/sky130/generate.py` writes from `signoff/csa_shaper_sky130.toml` and the locked limits that it includes, together with one testbench under `cace/sky130/templates/` for each group of rows that share a bench and its conditions; a test fails while the committed files differ from what the script writes. Each testbench is a code block that includes the kit's models for one corner, the netlist under test and a deck of `benches/sky130/` unchanged, and then calls `python3 -m kisaro.characterise figures`, which runs the bench's post line or command from the sign-off configuration and hands CACE its figures. The decks are therefore the same as in the sign-off run. With the extracted netlist the decks are read with their inner probes renamed as the flat extraction names the nets (`xdut.xbias.st` becomes `xdut.xbias_st`), into `build/cace/sky130/pex/benches/`. The datasheet also gives the ENC against detector capacitance from 0.5 pF to 10 pF, the gain with 1 nA of leakage of either sign and the tenth of ten 20 fC pulses at 50 kHz and 10 kHz.
+
+When CACE exits with an error, crashes or leaves a point of a parameter without a result, `kisaro.characterise` runs that point's testbench in plain ngspice, with CACE's placeholders filled in by the same names, and the datasheet marks each such figure with (n). CACE's own exit code is given in the datasheet; 2 means that a limit was missed, and its figures are kept.
 
 ## Sign-off
 
