@@ -26,6 +26,10 @@ PLACEHOLDER = re.compile(r"CACE\{([A-Za-z_][A-Za-z0-9_]*)\}")
 # CACE substitutes CACE{name} escaped as xschem writes braces in an attribute
 ESCAPED = re.compile(r"CACE\\\{([A-Za-z_][A-Za-z0-9_]*)\\\}")
 RESCAP = {"high": "high", "low": "low", None: "typical"}
+CACE_EXITS = {0: "every parameter ran and met its limits", 1: "a parameter failed to run",
+              2: "a limit was missed, or CACE refused its command line",
+              3: "a result of unknown state",
+              4: "a parameter was cancelled"}
 PARAMETERS = {"high": "high", "low": "low", None: "nom"}
 
 
@@ -557,7 +561,8 @@ def run_cace(datasheet_path, source, run_path, jobs, names):
                                     stderr=subprocess.STDOUT)
         except OSError as error:
             return None, f"cace did not start ({error})"
-    return result.returncode, f"cace exited with {result.returncode}"
+    meaning = CACE_EXITS.get(result.returncode, "not a code of CACE's")
+    return result.returncode, f"cace exited with {result.returncode} ({meaning})"
 
 
 def parameter_folders(run_path, name):
@@ -754,7 +759,7 @@ def run(kit, config_path, source, netlist, folder, corners=None, jobs=None,
         flat.mkdir(exist_ok=True)
         for deck in sorted((ROOT / benches).glob("*.spice")):
             (flat / deck.name).write_text(flat_probes(deck.read_text()))
-        benches = flat.relative_to(ROOT).as_posix()
+        benches = Path(os.path.relpath(flat, ROOT)).as_posix()
         document["default_conditions"]["benches"]["typical"] = benches
     kept = {group.name: group for group in groups}
     document["paths"]["root"] = str(ROOT)

@@ -17,6 +17,7 @@ SOURCE_NAMES = {"schematic": "Schematic", "pex": "Extracted"}
 MARKS = {CACE: "", PLAIN: " (n)"}
 DETECTOR_GROUP = "noise_cdet"
 TRAIN_GROUP = "rate_period"
+SUPPLY_GROUP = "supply"
 
 
 def read_results(path):
@@ -377,6 +378,31 @@ def detector_section(config, results, sources, plots, output):
                     cells += ["not run", ""]
             lines.append(f"| {corner} | " + " | ".join(cells) + " |")
         lines.append("")
+
+    # Supply step
+    lines += ["### Supply step", "",
+              "Output after the supply steps up by 1 mV and holds: the greatest excursion in "
+              "the signal's direction, the detector charge whose pulse is as large, the "
+              "greatest excursion against the signal, and the output's shift at the end of "
+              "the 40 us record.", "",
+              "| Corner | " + " | ".join(f"{SOURCE_NAMES[s]}: with the signal (mV) | charge "
+                                       f"(e- per mV) | against (mV) | shift (mV)"
+                                       for s in sources) + " |",
+              "|---|" + "---|---|---|---|" * len(sources)]
+    supply = {source: {p["conditions"]["corner"]: p for p in
+                       group_points(results[source], SUPPLY_GROUP)} for source in sources}
+    for corner in config.corners:
+        if not all(corner in supply[source] for source in sources):
+            continue
+        cells = []
+        for source in sources:
+            point = supply[source][corner]
+            values = point["values"]
+            cells += [number(values["toward_mv"]) + mark(point["path"]),
+                      f"{values['supply_e_per_mv']:.0f}", number(values["away_mv"]),
+                      f"{values['shift_mv']:+.3f}"]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines.append("")
     return lines
 
 

@@ -674,3 +674,46 @@ parameters:
         display: period
         enumerate:
         - 1e-4
+  supply:
+    display: supply
+    description: output after a 1 mV step of the supply
+    spec:
+      toward_mv:
+        display: toward_mv
+        typical:
+          value: any
+      away_mv:
+        display: away_mv
+        typical:
+          value: any
+      shift_mv:
+        display: shift_mv
+        typical:
+          value: any
+      supply_e_per_mv:
+        display: supply_e_per_mv
+        typical:
+          value: any
+    tool:
+      ngspice:
+        template: supply.sch
+        format: ascii
+        suffix: .data
+        variables:
+        - toward_mv
+        - away_mv
+        - shift_mv
+        - supply_e_per_mv
+        spiceinit_path: build/cace/sky130/spiceinit
+    conditions:
+      corner:
+        display: Corner
+        enumerate:
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+        - ff_cold
+        - ss_lowpass_cold
+        - ff_highpass_hot
+        - ff_hot_lowvdd

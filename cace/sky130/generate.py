@@ -55,6 +55,10 @@ def extras(config):
                            corners=list(config.corners), conditions={"period": TRAIN_PERIODS},
                            figures=list(EXTRA_FIGURES["rate"]),
                            about="ten 20 fC charges at 10 kHz"),
+        characterise.Group(name="supply", bench="supply", rows=[],
+                           corners=list(config.corners), conditions={},
+                           figures=["toward_mv", "away_mv", "shift_mv", "supply_e_per_mv"],
+                           about="output after a 1 mV step of the supply"),
     ]
 
 

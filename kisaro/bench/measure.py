@@ -644,6 +644,41 @@ def measure_rate(path, t0, period, count, polarity, csa_column):
     }
 
 
+def supply_excursions(time, volts, t0, polarity):
+    """Greatest excursions of the output after a supply step at t0, with and against the
+    signal's polarity, and the shift at the end of the record, all from the level before t0."""
+    check_samples(time, volts, "time", "volts")
+    check_increasing(time, "time")
+    check_polarity(polarity)
+    level = baseline_level(time, volts, t0)
+    start = bisect.bisect_right(time, t0)
+    if start > len(time) - 2:
+        raise MeasureError(f"fewer than two samples after the step at {t0:g} s")
+    deviations = [polarity * (v - level) for v in volts[start:]]
+    return max(max(deviations), 0.0), max(max(-d for d in deviations), 0.0), deviations[-1]
+
+
+def measure_supply(step_path, pulse_path, t0, step, polarity):
+    """Output after a supply step, and the detector charge whose pulse is as large as the
+    excursion with the signal's polarity."""
+    check_finite([step], "step")
+    if step == 0:
+        raise MeasureError("the supply step is zero")
+    data = read_columns(step_path, "time", "v(out)")
+    toward, away, shift = in_file(step_path, supply_excursions, data["time"], data["v(out)"],
+                                  t0, polarity)
+    progress(f"{step_path}: {step * 1e3:+.4g} mV on the supply moves the output "
+             f"{toward * 1e3:.4g} mV with the signal and {away * 1e3:.4g} mV against it, "
+             f"and leaves it {shift * 1e3:+.4g} mV off")
+    pulse = read_columns(pulse_path, "time", "v(out)")
+    amplitude, _ = in_file(pulse_path, whole_pulse_peak, pulse["time"], pulse["v(out)"], t0,
+                           polarity)
+    progress(f"{pulse_path}: 1 fC peaks at {amplitude * 1e3:.4g} mV")
+    per_millivolt = toward / amplitude * ELECTRONS_PER_FC / abs(step * 1e3)
+    return {"toward_mv": toward * 1e3, "away_mv": away * 1e3, "shift_mv": shift * 1e3,
+            "amp1_mv": amplitude * 1e3, "supply_e_per_mv": per_millivolt}
+
+
 def run_pulse(arguments):
     return measure_pulses(arguments.files, arguments.charges, arguments.t0, arguments.polarity)
 
@@ -695,6 +730,11 @@ def run_load(arguments):
     return measure_load(
         arguments.files, arguments.loads, arguments.reference, arguments.t0, arguments.polarity
     )
+
+
+def run_supply(arguments):
+    return measure_supply(arguments.step_file, arguments.pulse, arguments.t0, arguments.step,
+                          arguments.polarity)
 
 
 def run_startup(arguments):
@@ -798,6 +838,13 @@ def build_parser():
     load.add_argument("--reference", type=finite_float, required=True, help="reference load (pF)")
     load.add_argument("--files", nargs="+", required=True, help="pulse files, one per load")
     load.set_defaults(run=run_load)
+
+    supply = benches.add_parser("supply", help="output after a step of the supply")
+    add_timing(supply)
+    supply.add_argument("--step", type=finite_float, required=True, help="supply step (V)")
+    supply.add_argument("--step-file", required=True, help="output record of the step")
+    supply.add_argument("--pulse", required=True, help="1 fC pulse file")
+    supply.set_defaults(run=run_supply)
 
     startup = benches.add_parser("startup", help="final values and settling")
     startup.add_argument("--hold", type=finite_float, required=True, help="hold time at the end (s)")
