@@ -291,6 +291,22 @@ The baseline shift is negative, away from the signal: each pulse's CSA output de
 
 The measurements of these benches are compared with closed forms on ideal circuits in ``tests/test_measure_leakage.py``: the gain, decay time and peaking time of an ideal CSA with an ideal CR-RC shaper, the shot noise of 1 nA through that shaper, and the pulse amplitudes and baseline shift of a ten-pulse train, from the partial fractions of the CR-RC response to the CSA's decaying step.
 
+Datasheet
+---------
+
+``make characterise KIT=sky130`` runs CACE 2.13.0 on the datasheet ``cace/sky130/csa_shaper.yaml``, once with the schematic netlist and once with the netlist that ``signoff`` extracts, and writes the Markdown datasheet. ``doc/datasheet_sky130.md`` is the copy of the run of 25 December 2026 at commit a454d3e, which took 10 minutes 22 seconds on 8 cores (57 minutes of CPU). All 376 of its figures came from CACE, and none from the plain ngspice fallback. CACE exited with 0 on the extracted netlist and with 2 on the schematic, because the schematic, which has no wiring capacitance, peaks in 130.6 ns at ff_cold against the row's 150 ns; the extracted channel peaks in 153.5 ns there.
+
+Because CACE runs the same decks with the same model sections and ``.spiceinit`` settings as ``signoff``, its figures of the extracted netlist equal those of a sign-off run. In that run each of the 188 row figures at every corner and load lay within 0.0001 % of the sign-off run of 25 December 2026 on the same circuits and decks (``signoff run`` of the work tree that became commit e21cdcc), and at tt every row agreed to the printed digits.
+
+The figures that no row holds were checked as follows, on the extracted netlist at tt:
+
+- ENC against detector capacitance. The datasheet gives 181.8, 269.6 and 817.2 e- at 0.5, 2 and 10 pF and a least-squares slope of 67.6 e-/pF. ``kisaro predict`` with ``--param cdet=`` 0.5p, 2p and 10p (run of 25 December 2026 on the same netlist) gives 181.7, 267.7 and 824.2 e- from Kisaro's model of the input device, which is 67.6 e-/pF between the ends, and its own ngspice ``.noise`` integration gives the datasheet's three values again.
+- Pulse trains. The first pulse of the 10 kHz train peaks at 172.811 mV against 172.835 mV for the single 20 fC pulse of the ``pulse`` bench. The CSA output decays with 33.9 times the peaking time, 6.6 us, so after 100 us it holds about exp(-15) of a pulse, and the tenth pulse at 10 kHz must equal a single one. It is 100.00 % of it, against 99.70 % at 50 kHz.
+- Supply step. A 1 mV step moves the output by 0.664 mV in the signal's direction, the pulse of 478 e-, and leaves it 0.671 mV higher. The ``supply`` bench run by ``signoff sim`` with a 2 mV step gave 1.328 mV, 2.00 times as much, and with a step of -1 mV the two excursions changed places (0.671 mV and 0.665 mV) and the shift changed sign (scratch runs of 25 December 2026).
+- The gains with 1 nA of leakage are printed by the ``leakage`` bench, whose ``leakage_gain`` row the sign-off run holds.
+
+CI runs ``make characterise`` at tt only (``CHARACTERISE_CORNERS=tt``), which keeps ``.ci/run`` within an hour on two cores; the datasheet over every corner is made outside CI.
+
 Wire resistance
 ---------------
 

@@ -154,7 +154,7 @@ The figures come from the whole ``signoff run`` of 24 December 2026 on the extra
    * - 15
      - The input branch follows the supply, so a supply step reaches the output.
      - medium
-     - None in this channel. The specification names no supply rejection, so the datasheet gives it: on the extracted netlist a 1 mV step of the supply moves the output by 0.66 mV in the signal's direction at tt, as much as 478 e- on the input, and by 0.92 mV (670 e-) at ff_hot_lowvdd.
+     - None in this channel. The specification names no supply rejection, so the datasheet gives it: in the run that ``doc/datasheet_sky130.md`` copies, on the extracted netlist, a 1 mV step of the supply moves the output by 0.66 mV in the signal's direction at tt, as much as 478 e- on the input, and by 0.92 mV (670 e-) at ff_hot_lowvdd.
      - The ``supply`` bench with ``python3 -m kisaro.bench.measure supply`` and ``tests/test_measure_supply.py``; "Supply step" in ``doc/datasheet_sky130.md``.
    * - 16
      - The extraction holds no wire resistance.

@@ -33,11 +33,11 @@ The second installs the Python environment in `build/venv` and passes the tests:
 
 ## Datasheet
 
-`make characterise KIT=sky130` runs CACE on the schematic netlist and on the netlist that `signoff` extracts from the layout, and writes a Markdown datasheet with a plot for each row and a histogram of the Monte Carlo to `build/cace/sky130/datasheet.md`. `CHARACTERISE_CORNERS=tt` keeps the run to the typical corner, as CI does; over every corner it took 10 minutes on 8 cores on 25 December 2026. `doc/datasheet_sky130.md` is the copy of one whole run, which names its date and commit. Only SKY130 has a datasheet yet, so `KIT=sg13g2` stops with a message.
+`make characterise KIT=sky130` runs CACE on the schematic netlist and on the netlist that `signoff` extracts from the layout, and writes a Markdown datasheet with a plot for each row and a histogram of the Monte Carlo to `build/cace/sky130/datasheet.md`. `CHARACTERISE_CORNERS=tt` keeps the run to the typical corner, as CI does. `doc/datasheet_sky130.md`, with its plots in `doc/figures/datasheet_sky130/`, is the copy of the whole run of 25 December 2026 at commit a454d3e, which took 10 minutes 22 seconds on 8 cores; it was written from that run's results by `python3 -m kisaro.datasheet` with `--out doc/datasheet_sky130.md --plots doc/figures/datasheet_sky130` and the other options of the Makefile's recipe. Only SKY130 has a datasheet yet, so `KIT=sg13g2` stops with a message.
 
 CACE reads `cace/sky130/csa_shaper.yaml`, which `python3 cace/sky130/generate.py` writes from `signoff/csa_shaper_sky130.toml` and the locked limits that it includes, together with one testbench under `cace/sky130/templates/` for each group of rows that share a bench and its conditions; a test fails while the committed files differ from what the script writes. Each testbench is a code block that includes the kit's models for one corner, the netlist under test and a deck of `benches/sky130/` unchanged, and then calls `python3 -m kisaro.characterise figures`, which runs the bench's post line or command from the sign-off configuration and hands CACE its figures. The decks are therefore the same as in the sign-off run. With the extracted netlist the decks are read with their inner probes renamed as the flat extraction names the nets (`xdut.xbias.st` becomes `xdut.xbias_st`), into `build/cace/sky130/pex/benches/`. The datasheet also gives the ENC against detector capacitance from 0.5 pF to 10 pF, the gain with 1 nA of leakage of either sign, the tenth of ten 20 fC pulses at 50 kHz and 10 kHz, and the output after a 1 mV step of the supply (the `supply` bench, which no row holds).
 
-When CACE exits with an error, crashes or leaves a point of a parameter without a result, `kisaro.characterise` runs that point's testbench in plain ngspice, with CACE's placeholders filled in by the same names, and the datasheet marks each such figure with (n). CACE's own exit code is given in the datasheet; 2 means that a limit was missed, and its figures are kept.
+When CACE exits with an error, crashes or leaves a point of a parameter without a result, `kisaro.characterise` runs that point's testbench in plain ngspice, with CACE's placeholders filled in by the same names, and the datasheet marks each such figure with (n). CACE's own exit code is given in the datasheet. It is 2 when a limit was missed, and then its figures are kept; it is also 2 when CACE refuses its command line, and then it has left no figures, so every point runs in plain ngspice. `tests/test_characterise.py` forces that case with a patch to a copy of the project.
 
 ## Sign-off
 
