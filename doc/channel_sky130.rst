@@ -305,7 +305,7 @@ The figures that no row holds were checked as follows, on the extracted netlist 
 - Supply step. A 1 mV step moves the output by 0.664 mV in the signal's direction, the pulse of 478 e-, and leaves it 0.671 mV higher. The ``supply`` bench run by ``signoff sim`` with a 2 mV step gave 1.328 mV, 2.00 times as much, and with a step of -1 mV the two excursions changed places (0.671 mV and 0.665 mV) and the shift changed sign (scratch runs of 25 December 2026).
 - The gains with 1 nA of leakage are printed by the ``leakage`` bench, whose ``leakage_gain`` row the sign-off run holds.
 
-CI runs ``make characterise`` at tt only (``CHARACTERISE_CORNERS=tt``), which keeps ``.ci/run`` within an hour on two cores; the datasheet over every corner is made outside CI.
+CI runs ``make characterise`` at tt only (``CHARACTERISE_CORNERS=tt``). A clean clone of commit 7ff9142 ran the whole of ``.ci/run`` in 24 minutes 24 seconds on two cores of this machine (pinned with ``taskset``, 25 December 2026). Every corner would add about 28 minutes on two cores (57 minutes of CPU), and the plan keeps 20 minutes of the hour for the SG13G2 sign-off, so the datasheet over every corner is made outside CI.
 
 Wire resistance
 ---------------

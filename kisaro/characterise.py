@@ -21,10 +21,7 @@ PLAIN = "plain ngspice"
 SOURCES = ("schematic", "pex")
 DECK_FIGURES = "deck_figures.txt"
 RESULT = "figures.json"
-CONDITIONS = "conditions.json"
 PLACEHOLDER = re.compile(r"CACE\{([A-Za-z_][A-Za-z0-9_]*)\}")
-# CACE substitutes CACE{name} escaped as xschem writes braces in an attribute
-ESCAPED = re.compile(r"CACE\\\{([A-Za-z_][A-Za-z0-9_]*)\\\}")
 RESCAP = {"high": "high", "low": "low", None: "typical"}
 CACE_EXITS = {0: "every parameter ran and met its limits", 1: "a parameter failed to run",
               2: "a limit was missed, or CACE refused its command line",
@@ -368,8 +365,8 @@ def write_result(directory, names, values, data_file=None):
 def testbench(group, bench, config_path, corners_folder, root_token="CACE{root}"):
     """The testbench of a group: the kit's header, the netlist, the bench deck, the figures.
 
-    Placeholders are CACE's: CACE substitutes them in its own runs, and plain_deck below
-    does the same for the fallback, so both paths run the same text."""
+    Placeholders are CACE's: CACE substitutes them in its own runs, and plain_run fills
+    them in by the same names for the fallback, so both paths run the same text."""
     lines = [f"* {group.name}: the {group.bench} bench under CACE"]
     header_path = f"{root_token}/{corners_folder}/CACE{{corner}}.spice"
     command = [f"figures --config {config_path} --bench {group.bench}",
