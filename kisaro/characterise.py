@@ -13,7 +13,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kisaro.spice import SPICEINIT, SpiceError, printed_values
+import yaml
+
+from kisaro.spice import SPICEINIT, SpiceError, kit_library, printed_values, run as run_spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CACE = "CACE"
@@ -520,8 +522,6 @@ def read_result(folder, names):
 
 def cace_results(parameter_folder, group):
     """Figures that CACE's runs of a group left, keyed by point and seed."""
-    import yaml
-
     found = {}
     for conditions_file in sorted(Path(parameter_folder).rglob("conditions.yaml")):
         values = read_result(conditions_file.parent, group.figures)
@@ -566,7 +566,7 @@ def parameter_folders(run_path, name):
     return sorted(Path(run_path).glob(f"*/parameters/{name}"))
 
 
-def plain_run(code, values, folder, spiceinit):
+def plain_run(code, values, folder):
     """Run a testbench in plain ngspice, with CACE's placeholders filled in here."""
     folder = Path(folder)
     if folder.exists():
@@ -575,11 +575,7 @@ def plain_run(code, values, folder, spiceinit):
     values = dict(values, simpath=folder)
     deck = folder / f"{values['filename']}.spice"
     deck.write_text(substitute(code, values))
-    (folder / ".spiceinit").write_text(spiceinit)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    return result.returncode
+    run_spice(deck, folder)
 
 
 @dataclass
@@ -618,8 +614,6 @@ def characterise(config, groups, datasheet_path, templates, source, netlist, fol
     if missing:
         print(f"* {len(missing)} points without a CACE result run in plain ngspice",
               flush=True)
-    spiceinit = "\n".join(SPICEINIT) + "\n"
-
     def fallback(item):
         group, conditions, seed = item
         code_text = code_of_schematic((Path(templates) / f"{group.name}.sch").read_text())
@@ -627,7 +621,10 @@ def characterise(config, groups, datasheet_path, templates, source, netlist, fol
         run_folder = folder / "plain" / group.name / label
         values = dict(conditions, seed=seed, root=ROOT, DUT_path=Path(netlist).resolve(),
                       filename=group.name, N=0, benches=benches)
-        plain_run(code_text, values, run_folder, spiceinit)
+        try:
+            plain_run(code_text, values, run_folder)
+        except SpiceError as error:
+            print(f"* {group.name} at {conditions} seed {seed}: {error}", flush=True)
         return group, conditions, seed, read_result(run_folder, group.figures), run_folder
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -646,8 +643,6 @@ def characterise(config, groups, datasheet_path, templates, source, netlist, fol
 def write_cace_files(config, groups, extras, pins, paths, kit_pdk, datasheet_path, templates,
                      corners_folder, generator):
     """Write CACE's datasheet and one testbench a group; both say which script wrote them."""
-    import yaml
-
     templates = Path(templates)
     templates.mkdir(parents=True, exist_ok=True)
     for old in templates.glob("*.sch"):
@@ -723,8 +718,6 @@ def template_bench(document, name):
 def run(kit, config_path, source, netlist, folder, corners=None, jobs=None,
         skip_cace=False, only=None):
     """Characterise one netlist; the figures go to results.json in the folder."""
-    import yaml
-
     if source not in SOURCES:
         raise CharacteriseError(f"source {source} is not one of {', '.join(SOURCES)}")
     netlist = Path(netlist).resolve()
@@ -736,7 +729,6 @@ def run(kit, config_path, source, netlist, folder, corners=None, jobs=None,
     document = yaml.safe_load(datasheet_path.read_text())
     groups = groups_of_datasheet(config, document, corners, only)
     build = ROOT / "build" / "cace" / kit
-    from kisaro.spice import kit_library
     write_headers(config, groups, kit_library(), build / "corners")
     (build / "spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 

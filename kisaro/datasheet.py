@@ -3,15 +3,22 @@
 import argparse
 import datetime
 import json
-import math
 import os
 import statistics
 import subprocess
 import sys
 from pathlib import Path
 
+import matplotlib
+import yaml
+
+from kisaro.bench.measure import least_squares_line
 from kisaro.characterise import (CACE, PLAIN, ROOT, CharacteriseError, corner_of, group_rows,
                                  load_config, point_label)
+from kisaro.spice import MeasureError
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
 SOURCE_NAMES = {"schematic": "Schematic", "pex": "Extracted"}
 MARKS = {CACE: "", PLAIN: " (n)"}
@@ -125,10 +132,6 @@ def mark(path):
 
 
 def plot_row(row, series, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     figure, axes = plt.subplots(figsize=(7, 3.2))
     for source, points in series.items():
         labels = [name for name, _, _ in points]
@@ -148,10 +151,6 @@ def plot_row(row, series, path):
 
 
 def plot_histogram(values, names, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     figure, axes = plt.subplots(1, len(names), figsize=(7, 3))
     for axis, name in zip(axes, names):
         for source, samples in values.items():
@@ -165,12 +164,10 @@ def plot_histogram(values, names, path):
 
 
 def least_squares_slope(xs, ys):
-    if len(xs) < 2 or len(set(xs)) < 2:
-        raise CharacteriseError("a slope needs two different abscissae")
-    mean_x, mean_y = statistics.mean(xs), statistics.mean(ys)
-    slope = (sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys))
-             / sum((x - mean_x) ** 2 for x in xs))
-    return slope, mean_y - slope * mean_x
+    try:
+        return least_squares_line(xs, ys)
+    except MeasureError as error:
+        raise CharacteriseError(f"no slope: {error}") from None
 
 
 def picofarads(text):
@@ -332,9 +329,6 @@ def detector_section(config, results, sources, plots, output):
                      f"{intercept:.0f} e- at 0 pF (least squares over "
                      f"{len(series[source])} points).")
     image = plots / "enc_cdet.png"
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for source in sources:
         axes.plot([p[0] for p in series[source]], [p[1] for p in series[source]], "o-",
@@ -425,7 +419,6 @@ def main(argv=None):
                         help="command that made the results, for the heading")
     arguments = parser.parse_args(argv)
     try:
-        import yaml
         config = load_config(ROOT / arguments.config)
         results = {}
         for path in arguments.results:

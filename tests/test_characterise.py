@@ -223,8 +223,8 @@ def test_meets_at_each_limit(value, met):
 def test_slope_of_a_line():
     slope, intercept = datasheet.least_squares_slope([0.5, 2, 10], [135, 240, 800])
     assert math.isclose(slope, 70.0) and math.isclose(intercept, 100.0)
-    with pytest.raises(CharacteriseError, match="two different"):
-        datasheet.least_squares_slope([2, 2], [1, 3])
+    with pytest.raises(CharacteriseError, match="all charges are equal"):
+        datasheet.least_squares_slope([2, 2, 2], [1, 3, 5])
 
 
 def saved_results(values, path=characterise.CACE, samples=None):
