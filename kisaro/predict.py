@@ -179,14 +179,35 @@ def input_side(kit, elements, port=PORT):
 
 # Deck
 
-def noise_vector(name):
+def noise_vector(name, separator="."):
     """ngspice's output noise vector of a device inside a subcircuit."""
-    return f"onoise.{name}"
+    return f"onoise{separator}{name}"
+
+
+def noise_separator(kit):
+    """What joins onoise, the device and the part: BSIM4 writes dots, OSDI models underscores."""
+    separator = kit.settings.get("predict", {}).get("noise_separator", ".")
+    if separator not in (".", "_"):
+        raise PredictError(f"{kit.name}: [predict] noise_separator {separator!r} is not "
+                           "'.' or '_'")
+    return separator
 
 
 def noise_parts(kit):
     """Names of the channel thermal and flicker parts of the kit's MOS noise."""
     return [kit.value("predict", "thermal_part"), kit.value("predict", "flicker_part")]
+
+
+def op_names(kit):
+    """op values of the kit's MOS model: drain current and the drain, gate and source
+    capacitances, each a sum of op values, BSIM4's names by default."""
+    settings = kit.settings.get("predict", {})
+    current = settings.get("drain_current", "id")
+    capacitances = settings.get("terminal_capacitances", ["cdd", "cgg", "css"])
+    if len(capacitances) != 3:
+        raise PredictError(f"{kit.name}: [predict] terminal_capacitances names "
+                           f"{len(capacitances)} terminals, not drain, gate and source")
+    return current, capacitances
 
 
 def capacitance_queries(kit, others, port=PORT):
@@ -199,9 +220,10 @@ def capacitance_queries(kit, others, port=PORT):
                 raise PredictError(f"{element.path}: no ngspice name for {element.model}")
             queries.append(f"@{name}[capacitance]")
         elif is_mos(kit, element):
-            for net, part in zip(element.nets, ("cdd", "cgg", "css")):
+            for net, parts in zip(element.nets, op_names(kit)[1]):
                 if net == port:
-                    queries.append(f"@{name}[{part}]")
+                    queries.append(" + ".join(f"@{name}[{part.strip()}]"
+                                              for part in parts.split("+")))
     return queries
 
 
@@ -209,15 +231,19 @@ def write_deck(folder, title, header, netlist, body, devices, feedback, queries,
     """Operating point, noise with the spectra of the input side, and a 1 fC transient."""
     names = [ngspice_name(kit, element) for element in devices]
     lets, printed = [], []
+    current = op_names(kit)[0]
     for index, name in enumerate(names):
-        for part in ("id", "w", "l"):
-            lets.append(f"let input_{part}_{index} = @{name}[{part}]")
+        for part, value in (("id", current), ("w", "w"), ("l", "l")):
+            lets.append(f"let input_{part}_{index} = @{name}[{value}]")
             printed.append(f"input_{part}_{index}")
     for index, query in enumerate(queries):
         lets.append(f"let port_c_{index} = {query}")
         printed.append(f"port_c_{index}")
-    parts = [f"{noise_vector(name)}.{part}" for name in names for part in noise_parts(kit)]
-    vectors = " ".join([*(noise_vector(name) for name in [*names, *feedback]), *parts])
+    separator = noise_separator(kit)
+    parts = [f"{noise_vector(name, separator)}{separator}{part}" for name in names
+             for part in noise_parts(kit)]
+    vectors = " ".join([*(noise_vector(name, separator) for name in [*names, *feedback]),
+                        *parts])
     points = f"dec {POINTS_PER_DECADE} {BAND[0]:g} {BAND[1]:g}"
     deck = [title, f".include {header}", netlist, *body, ".control",
             "set wr_singlescale", "set wr_vecnames",
@@ -277,12 +303,13 @@ def crrc_enc(frequency, spectrum, peaking_time):
     return rms / bound.crrc_peak(tau) / CHARGE
 
 
-def feedback_shot(data, feedback, peaking_time):
+def feedback_shot(data, feedback, peaking_time, separator="."):
     """Shot-noise current that gives the other devices' noise on the input at the CR-RC's
     centre frequency, 1 / (2 pi tau), in A."""
     frequency = np.array(data["frequency"])
     transfer = (np.array(data["onoise_spectrum"]) / np.array(data["inoise_spectrum"])) ** 2
-    power = sum(np.array(data[noise_vector(name)]) ** 2 for name in feedback) / transfer
+    power = sum(np.array(data[noise_vector(name, separator)]) ** 2
+                for name in feedback) / transfer
     centre = 1 / (2 * np.pi * bound.shaping_time(peaking_time))
     if not frequency[0] <= centre <= frequency[-1]:
         raise PredictError(f"the CR-RC's centre frequency {centre:.4g} Hz is outside the sweep")
@@ -290,7 +317,7 @@ def feedback_shot(data, feedback, peaking_time):
     return found / (2 * CHARGE)
 
 
-def predict(transistor, cport, data, names, amplitude, peaking_time):
+def predict(transistor, cport, data, names, amplitude, peaking_time, separator="."):
     """Predicted ENC by both weightings, the simulated ENC and the terms of the input device."""
     frequency = np.array(data["frequency"])
     onoise = np.array(data["onoise_spectrum"])
@@ -298,7 +325,8 @@ def predict(transistor, cport, data, names, amplitude, peaking_time):
     if min(inoise) <= 0:
         raise PredictError(f"input-referred noise {min(inoise):.3g} A/sqrt(Hz) is not positive")
     transfer = (onoise / inoise) ** 2
-    simulated_input = sum(np.array(data[noise_vector(name)]) ** 2 for name in names)
+    simulated_input = sum(np.array(data[noise_vector(name, separator)]) ** 2
+                          for name in names)
     others = onoise**2 - simulated_input
     if min(others) < -1e-6 * max(onoise**2):
         raise PredictError("the input devices give more output noise than the whole channel")
@@ -330,10 +358,10 @@ def predict(transistor, cport, data, names, amplitude, peaking_time):
     return figures
 
 
-def read_runs(folder, names, parts=()):
+def read_runs(folder, names, parts=(), separator="."):
     """The noise spectra and the 1 fC amplitude and peaking time that the deck wrote."""
     columns = ["frequency", "onoise_spectrum", "inoise_spectrum",
-               *(noise_vector(name) for name in names), *parts]
+               *(noise_vector(name, separator) for name in names), *parts]
     data = spice.read_columns(Path(folder) / "spectra.dat", *columns)
     amplitude, peak_time = measure.read_pulse(Path(folder) / "q1.dat", PULSE_START, POLARITY)
     return data, amplitude, peak_time
@@ -360,8 +388,10 @@ def run(kit_name, netlist, template=None, header=None, folder=None, top="csa_sha
     body = spice.set_params(body, params)
     if header is None:
         header = folder / "header.spice"
-        header.write_text(f"{kit.include(kit.value('fit', 'corner'))}\n.temp {temperature:g}\n"
-                          f".param vdd={kit.vsupply:g}\n")
+        libraries = "".join(f"{line}\n" for line in kit.settings.get("predict", {})
+                            .get("libraries", []))
+        header.write_text(f"{kit.include(kit.value('fit', 'corner'))}\n{libraries}"
+                          f".temp {temperature:g}\n.param vdd={kit.vsupply:g}\n")
 
     # Find the input side
     if top.lower() not in parse(text)[0]:
@@ -381,12 +411,14 @@ def run(kit_name, netlist, template=None, header=None, folder=None, top="csa_sha
         raise PredictError(f"the other elements put {cport:.4g} F on {PORT}, not a capacitance")
     transistor, device_figures = input_device(kit, fitted, values, len(devices),
                                               temperature + 273.15)
-    thermal, flicker = ([f"{noise_vector(name)}.{part}" for name in names]
+    separator = noise_separator(kit)
+    thermal, flicker = ([f"{noise_vector(name, separator)}{separator}{part}" for name in names]
                         for part in noise_parts(kit))
-    data, amplitude, peak_time = read_runs(folder, [*names, *feedback], [*thermal, *flicker])
+    data, amplitude, peak_time = read_runs(folder, [*names, *feedback], [*thermal, *flicker],
+                                           separator)
 
     # Predict
-    figures = predict(transistor, cport, data, names, amplitude, peak_time)
+    figures = predict(transistor, cport, data, names, amplitude, peak_time, separator)
     chosen = figures[f"enc_{weighting}_e"]
     result = {"enc_predicted_e": chosen, "enc_simulated_e": figures["enc_simulated_e"],
               "enc_error_pct": error_pct(chosen, figures["enc_simulated_e"])}
@@ -396,7 +428,7 @@ def run(kit_name, netlist, template=None, header=None, folder=None, top="csa_sha
                    "amp1_mv": amplitude * 1e3, "tpeak_ns": peak_time * 1e9,
                    "feedback_devices": len(feedback)})
     if feedback:
-        result["feedback_shot_na"] = feedback_shot(data, feedback, peak_time) * 1e9
+        result["feedback_shot_na"] = feedback_shot(data, feedback, peak_time, separator) * 1e9
     frequency = data["frequency"]
     for key, columns in (("thermal", thermal), ("flicker", flicker)):
         power = sum(np.array(data[column]) ** 2 for column in columns)

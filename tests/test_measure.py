@@ -72,11 +72,11 @@ def log_grid(f_start, f_stop, per_decade):
     return [f_start * 10 ** (decades * i / count) for i in range(count + 1)]
 
 
-def write_pulse_set(folder, charges, polarity=-1):
+def write_pulse_set(folder, charges, polarity=-1, column="v(out)"):
     files = []
     for charge in charges:
         time, volts = crrc_record(GAIN * charge, polarity)
-        files.append(write_wrdata(folder / f"pulse_q{charge:02d}.dat", ["time", "v(out)"], [time, volts]))
+        files.append(write_wrdata(folder / f"pulse_q{charge:02d}.dat", ["time", column], [time, volts]))
     return files
 
 
@@ -395,6 +395,24 @@ def test_cli_pulse(tmp_path):
     assert figures["tpeak_ns"] == pytest.approx(40, rel=0.01)
     assert figures["inl_pct"] < 0.1
     assert figures["amp20_mv"] == pytest.approx(30, rel=0.01)
+
+
+def test_cli_pulse_of_another_column(tmp_path):
+    files = write_pulse_set(tmp_path, CHARGES, polarity=1, column="v(xdut.co)")
+    result, figures = run_measure("pulse", "--t0", T0, "--polarity", 1, "--files", *files,
+                                  "--charges", *CHARGES, "--column", "v(xdut.co)")
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_mv_fc"] == pytest.approx(1.5, rel=0.01)
+    assert figures["amp20_mv"] == pytest.approx(30, rel=0.01)
+
+
+def test_cli_pulse_column_missing(tmp_path):
+    files = write_pulse_set(tmp_path, CHARGES, polarity=1, column="v(xdut.co)")
+    result, figures = run_measure("pulse", "--t0", T0, "--polarity", 1, "--files", *files,
+                                  "--charges", *CHARGES)
+    assert result.returncode == 1
+    assert "no column v(out)" in result.stderr
+    assert figures == {}
 
 
 def test_cli_pulse_needs_10fc(tmp_path):

@@ -1,6 +1,8 @@
 """Tests of Kisaro's ENC prediction of the channel."""
 
+import copy
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "predict"
 KIT = kits.load("sky130")
 DEVICE = "m.{}.msky130_fd_pr__nfet_01v8_lvt"
+SG13G2 = kits.load("sg13g2")
+SG13G2_TEMPLATE = ROOT / "benches" / "sg13g2" / "predict.spice"
 
 
 def flattened(name):
@@ -236,3 +240,125 @@ def test_input_device_without_a_drain_current_fails(currents):
               "input_w_1": 60e-6, "input_l_0": 0.25e-6, "input_l_1": 0.25e-6}
     with pytest.raises(predict.PredictError, match="not a drain current"):
         predict.input_device(KIT, fit.load(KIT.fit_file), values, 2, 300.15)
+
+
+# SG13G2: PSP devices inside the kit's subcircuits
+
+def run_predict(arguments, folder):
+    result = subprocess.run([sys.executable, "-m", "kisaro", "predict", *arguments,
+                             "--dir", str(folder)], cwd=ROOT, capture_output=True, text=True,
+                            timeout=300)
+    print(result.stdout + result.stderr)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    return result, {key: float(value) for key, value in figures.items()}
+
+
+def sg13g2_elements(name):
+    _, body = predict.spice.read_template(SG13G2_TEMPLATE)
+    return predict.flatten((CASES / name).read_text() + "\n" + "\n".join(body))
+
+
+def test_sg13g2_template_is_the_sky130_deck():
+    assert SG13G2_TEMPLATE.is_symlink()
+    assert os.readlink(SG13G2_TEMPLATE) == "../sky130/predict.spice"
+    assert SG13G2_TEMPLATE.read_text() == (ROOT / "benches/sky130/predict.spice").read_text()
+
+
+def test_ngspice_names_of_each_kit():
+    element = predict.Element
+    assert predict.ngspice_name(SG13G2, element("xdut.xcsa.xm1a", "x", "sg13_lv_nmos", ())) \
+        == "n.xdut.xcsa.xm1a.nsg13_lv_nmos"
+    assert predict.ngspice_name(SG13G2, element("xdut.xcsa.xk1", "x", "sg13_hv_nmos", ())) \
+        == "n.xdut.xcsa.xk1.nsg13_hv_nmos"
+    assert predict.ngspice_name(SG13G2, element("xdut.xcsa.xcf", "x", "cap_cmim", ())) \
+        == "c.xdut.xcsa.xcf.c1"
+    assert predict.ngspice_name(SG13G2, element("xdut.xcsa.xrf", "x", "rppd", ())) is None
+    assert predict.op_names(SG13G2)[0] == "ids"
+    assert predict.op_names(KIT) == ("id", ["cdd", "cgg", "css"])
+    assert predict.noise_separator(SG13G2) == "_"
+    assert predict.noise_separator(KIT) == "."
+    assert predict.noise_vector("n.x1.nsg13_lv_nmos", "_") == "onoise_n.x1.nsg13_lv_nmos"
+
+
+def test_input_side_of_a_small_sg13g2_channel():
+    devices, others = predict.input_side(SG13G2, sg13g2_elements("channel_sg13g2.spice"))
+    assert [device.path for device in devices] == ["xdut.xm1a", "xdut.xm1b"]
+    queries = predict.capacitance_queries(SG13G2, others)
+    pmos, hv = "@n.xdut.xt1.nsg13_lv_pmos", "@n.xdut.xk1.nsg13_hv_nmos"
+    assert "@c.xdut.xcf.c1[capacitance]" in queries
+    assert f"{pmos}[cdd] + {pmos}[cgdol] + {pmos}[cjd]" in queries
+    assert f"{hv}[css] + {hv}[cgsol] + {hv}[cjs]" in queries
+    assert "@cdet[capacitance]" in queries
+    assert len(queries) == 4
+
+
+@pytest.mark.parametrize("key, value, text", [
+    ("noise_separator", "-", "is not '.' or '_'"),
+    ("terminal_capacitances", ["cdd", "cgg"], "names 2 terminals"),
+])
+def test_garbled_sg13g2_names_fail(key, value, text):
+    settings = copy.deepcopy(SG13G2.settings)
+    settings["predict"][key] = value
+    kit = kits.Kit("sg13g2", settings)
+    with pytest.raises(predict.PredictError, match=text):
+        predict.noise_separator(kit)
+        predict.op_names(kit)
+
+
+def test_kit_without_a_predict_section_fails():
+    settings = {key: value for key, value in SG13G2.settings.items() if key != "predict"}
+    kit = kits.Kit("sg13g2", settings)
+    element = predict.Element("xdut.xcsa.xm1a", "x", "sg13_lv_nmos", ())
+    with pytest.raises(kits.KitError, match=r"no \[predict\] mos_models"):
+        predict.ngspice_name(kit, element)
+
+
+def test_feedback_shot_current_with_osdi_names():
+    data, _ = synthetic_runs(1.0, 1e-14)
+    gain = np.array(data["onoise_spectrum"]) / np.array(data["inoise_spectrum"])
+    name = "n.xdut.xcsa.xt5.nsg13_lv_nmos"
+    data[predict.noise_vector(name, "_")] = list(np.sqrt(2 * CHARGE * 3e-9) * gain)
+    assert predict.feedback_shot(data, [name], 170e-9, "_") == pytest.approx(3e-9, rel=1e-6)
+    with pytest.raises(KeyError):
+        predict.feedback_shot(data, [name], 170e-9)
+
+
+def test_spectra_without_the_osdi_column(tmp_path):
+    (tmp_path / "spectra.dat").write_text(
+        "frequency onoise_spectrum inoise_spectrum onoise.n.x1.nsg13_lv_nmos\n"
+        "1e3 1e-7 1e-12 1e-8\n1e4 1e-7 1e-12 1e-8\n1e5 1e-7 1e-12 1e-8\n")
+    with pytest.raises(MeasureError, match="no column onoise_n.x1.nsg13_lv_nmos"):
+        predict.read_runs(tmp_path, ["n.x1.nsg13_lv_nmos"], separator="_")
+
+
+def test_prediction_of_a_small_sg13g2_channel(tmp_path):
+    result, figures = run_predict(["--kit", "sg13g2", "--netlist",
+                                   str(CASES / "channel_sg13g2.spice")], tmp_path)
+    assert result.returncode == 0
+    deck = (tmp_path / "predict.spice").read_text()
+    assert "@n.xdut.xm1a.nsg13_lv_nmos[ids]" in deck
+    assert "onoise_n.xdut.xm1b.nsg13_lv_nmos_flicker" in deck
+    assert ".lib cornerRES.lib res_typ" in (tmp_path / "header.spice").read_text()
+    assert figures["enc_error_pct"] < 25
+    assert figures["input_devices"] == 2
+    assert figures["feedback_devices"] == 2
+
+    # CDET, the 8 um x 8 um MIM capacitor and a few fF of the two MOS devices on the input
+    assert 2097.3 < figures["cport_ff"] < 2110
+    assert figures["enc_thermal_simulated_e"] > 0
+    assert figures["enc_flicker_simulated_e"] > 0
+
+
+def test_sg13g2_command_refuses_a_sky130_netlist(tmp_path):
+    result, _ = run_predict(["--kit", "sg13g2", "--netlist", str(CASES / "channel.spice"),
+                             "--top", "chan"], tmp_path)
+    assert result.returncode == 1
+    assert "no MOS device has its gate on in" in result.stderr
+
+
+def test_prediction_of_the_sg13g2_schematic(sg13g2_netlist, tmp_path):
+    result, figures = run_predict(["--kit", "sg13g2", "--netlist", str(sg13g2_netlist)],
+                                  tmp_path)
+    assert result.returncode == 0
+    assert figures["enc_error_pct"] < 25
+    assert figures["input_devices"] >= 1

@@ -1,14 +1,16 @@
 """Noise and drift of the resistor models that the channel uses."""
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from kisaro.bench.resistors import (BOLTZMANN, MIN_DRIFT, NOISE_TOLERANCE, NOMINAL_C,
-                                    ResistorError, judge, models_in)
+from kisaro.bench.resistors import (BOLTZMANN, DRIFT_FLOOR, DRIFT_TOLERANCE, MIN_DRIFT,
+                                    NOISE_TOLERANCE, NOMINAL_C, PROFILES, ResistorError,
+                                    card_coefficients, card_drift, judge, models_in)
 from kisaro.spice import SpiceError, printed_values
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,11 +18,11 @@ CASES = ROOT / "tests" / "cases" / "resistors"
 RESISTANCE = 10e3
 
 
-def run_check(netlist, folder):
-    print(f"* python3 -m kisaro.bench.resistors {netlist}")
+def run_check(netlist, folder, *options):
+    print(f"* python3 -m kisaro.bench.resistors {netlist} {' '.join(options)}")
     result = subprocess.run([sys.executable, "-m", "kisaro.bench.resistors", str(netlist),
-                             "--dir", str(folder)], cwd=ROOT, capture_output=True, text=True,
-                            timeout=300)
+                             "--dir", str(folder), *options], cwd=ROOT, capture_output=True,
+                            text=True, timeout=300)
     print(result.stdout)
     return result
 
@@ -126,3 +128,131 @@ def test_netlist_that_cannot_be_checked_fails(tmp_path, text, message):
 def test_garbled_simulator_output_fails(log, message):
     with pytest.raises(SpiceError, match=message):
         printed_values(log, ("r_nominal", "density"))
+
+
+# SG13G2
+
+SG13G2 = PROFILES["sg13g2"]
+SG13G2_CARDS = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib")
+
+
+def figures_of(line):
+    """Noise ratio, drift and the card's drift of one output line of the check."""
+    noise = float(line.split("noise ")[1].split(" of")[0])
+    drift = float(line.split("drift ")[1].split(" %")[0])
+    card = float(line.split("(card ")[1].split(" %")[0])
+    return noise, drift, card
+
+
+def test_rppd_card_of_the_kit():
+    # tc1 = 170 ppm/K and tc2 = 0.4 ppm/K2 about 27 C: 170e-6 * 125 + 0.4e-6 * (58^2 - 67^2)
+    tc1, tc2 = card_coefficients("rppd", [SG13G2_CARDS])
+    assert (tc1, tc2) == (170e-6, 0.4e-6)
+    assert card_drift(tc1, tc2) == pytest.approx(0.02125 - 0.00045, rel=1e-12)
+
+
+def test_rppd_segment_passes(tmp_path):
+    result = run_check(CASES / "rppd_segment.spice", tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith("rppd:")]
+    assert len(lines) == 1
+    noise, drift, card = figures_of(lines[0])
+    print(f"rppd: noise {noise} of sqrt(4kTR), drift {drift} % against the card's {card} %")
+    assert noise == pytest.approx(1, abs=0.01)
+    assert card == pytest.approx(2.080, abs=1e-3)
+    assert drift == pytest.approx(card, rel=0.02)
+
+
+def test_kit_resistors_of_sg13g2_pass(tmp_path):
+    result = run_check(CASES / "sg13g2_three.spice", tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    for model in ("rppd", "rhigh", "rsil"):
+        line = next(line for line in result.stdout.splitlines() if line.startswith(model + ":"))
+        noise, drift, card = figures_of(line)
+        assert noise == pytest.approx(1, abs=0.01)
+        assert drift == pytest.approx(card, rel=0.02)
+
+
+def test_sg13g2_channel_resistors_pass(sg13g2_netlist, tmp_path):
+    result = run_check(sg13g2_netlist, tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [line for line in result.stdout.splitlines() if "of sqrt(4kTR)" in line]
+    assert len(lines) == len(models_in(sg13g2_netlist, SG13G2)) >= 1
+    assert any(line.startswith("rppd:") for line in lines)
+
+
+def test_plain_resistors_without_noise_or_drift_are_rejected(tmp_path):
+    result = run_check(CASES / "rppd_rhigh.spice", tmp_path, "--library",
+                       str(CASES / "plain_resistors.lib"))
+    assert result.returncode == 1
+    assert "rppd: rejected, noise is 0.000 of sqrt(4kTR)" in result.stdout
+    assert "rhigh: rejected, resistance moves 0.000 %" in result.stdout
+    assert "rppd: rejected, resistance" not in result.stdout
+    assert "rhigh: rejected, noise" not in result.stdout
+
+
+# Limits of the drift against the card
+
+@pytest.mark.parametrize("card", [0.0208, -0.29])
+@pytest.mark.parametrize("factor, passes", [
+    (1 - DRIFT_TOLERANCE - 0.001, False), (1 - DRIFT_TOLERANCE + 0.001, True),
+    (1 + DRIFT_TOLERANCE - 0.001, True), (1 + DRIFT_TOLERANCE + 0.001, False),
+])
+def test_drift_against_the_card(card, factor, passes):
+    figures, faults = judge(values(drift=card * factor), True, card)
+    assert figures["drift_pct"] == pytest.approx(100 * card * factor)
+    assert figures["card_drift_pct"] == pytest.approx(100 * card)
+    assert (not faults) == passes
+
+
+@pytest.mark.parametrize("card", [0.0208, -0.29])
+def test_drift_of_the_wrong_sign_fails(card):
+    _, faults = judge(values(drift=-card), True, card)
+    assert faults and "where its card gives" in faults[0]
+
+
+@pytest.mark.parametrize("drift, passes", [
+    (DRIFT_FLOOR * 0.98, True), (DRIFT_FLOOR * 1.02, False),
+    (-DRIFT_FLOOR * 0.98, True), (-DRIFT_FLOOR * 1.02, False),
+])
+def test_drift_where_the_card_gives_none(drift, passes):
+    _, faults = judge(values(drift=drift), True, 0.0)
+    assert (not faults) == passes
+
+
+@pytest.mark.parametrize("ratio, passes", [
+    (1 - NOISE_TOLERANCE - 0.001, False), (1 + NOISE_TOLERANCE + 0.001, False),
+    (1 - NOISE_TOLERANCE + 0.001, True), (1 + NOISE_TOLERANCE - 0.001, True),
+])
+def test_noise_tolerance_with_the_card(ratio, passes):
+    _, faults = judge(values(noise_ratio=ratio, drift=0.0208), True, 0.0208)
+    assert (not faults) == passes
+
+
+# SG13G2 input that cannot be checked
+
+@pytest.mark.parametrize("model, message", [
+    ("rppd", "tc1 = {slope} on its card is not a number"),
+    ("rhigh", "holds 0 .model cards, not 1"),
+    ("rsil", "holds 2 .model cards, not 1"),
+    ("rnokit", "no subcircuit rnokit"),
+])
+def test_unreadable_cards_fail(model, message):
+    with pytest.raises(ResistorError, match=re.escape(message)):
+        card_coefficients(model, [CASES / "garbled_cards.lib"])
+
+
+@pytest.mark.parametrize("netlist, options, message", [
+    ("absent.spice", ["--kit", "sg13g2"], "cannot read"),
+    ("garbled.spice", ["--kit", "sg13g2"], "cannot read"),
+    ("garbled.spice", [], "cannot read"),
+    ("xhigh_po_0p35.spice", ["--kit", "sg13g2"], "no rppd, rhigh or rsil instance"),
+    ("rppd_segment.spice", ["--kit", "nokit"], "unknown kit 'nokit'"),
+    ("both_kits.spice", [], "name the kit with --kit"),
+    ("rppd_segment.spice", ["--library", "absent.lib"], "no model library at absent.lib"),
+])
+def test_sg13g2_input_that_cannot_be_checked_fails(tmp_path, netlist, options, message):
+    result = run_check(CASES / netlist, tmp_path, *options)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert message in result.stderr

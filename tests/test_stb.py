@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -9,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from kisaro.bench.stb import StbError, break_loop, loop_gain, phase_margin, read_complex
+from kisaro.bench.stb import StbError, break_loop, loop_gain, phase_margin, read_complex, start_up
+from kisaro.kits import expand
 from kisaro.spice import SpiceError, set_params
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -74,14 +76,21 @@ def coupled_crossings():
     return [(f, 180 - abs(math.degrees(cmath.phase(ratio(f))))) for f in crossings]
 
 
-def run_stb(tmp_path, fixture, net, top="loop_dut", netlist="loop.spice", *extra, model="nfet"):
+def run_stb(tmp_path, fixture, net, top="loop_dut", netlist="loop.spice", *extra, model="nfet",
+            header=CASES / "header.spice", start_up_folder=None):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     command = [sys.executable, "-m", "kisaro.bench.stb", "--template", str(CASES / fixture),
                "--net", net, "--model", model, "--top", top,
-               "--netlist", str(CASES / netlist), "--header", str(CASES / "header.spice"),
+               "--netlist", str(CASES / netlist), "--header", str(header),
                "--dir", str(tmp_path), *extra]
     print("*", " ".join(command[3:]))
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    environment = {name: value for name, value in os.environ.items()
+                   if name != "SPICE_USERINIT_DIR"}
+    if start_up_folder is not None:
+        print(f"* SPICE_USERINIT_DIR={start_up_folder}")
+        environment["SPICE_USERINIT_DIR"] = str(start_up_folder)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120,
+                            env=environment)
     figures = {}
     for line in result.stdout.splitlines():
         if " = " in line and not line.startswith("*"):
@@ -182,6 +191,72 @@ def test_simulator_error_fails(tmp_path):
     result, _ = run_stb(tmp_path / "run", "fixture.spice", "j", "loop_dut", broken)
     assert result.returncode == 1
     assert "ngspice failed" in result.stderr
+
+
+# SG13G2 devices with OSDI models
+
+def sg13g2_inputs(tmp_path, replace=None):
+    """Header and start-up folder of the SG13G2 case, with $PDK_ROOT written out."""
+    header = tmp_path / "header.spice"
+    header.write_text(expand((CASES / "sg13g2" / "header.spice").read_text()))
+    folder = tmp_path / "start_up"
+    folder.mkdir()
+    text = expand((CASES / "sg13g2" / "spiceinit").read_text())
+    if replace:
+        text = text.replace(*replace)
+    (folder / ".spiceinit").write_text(text)
+    return header, folder
+
+
+def run_sg13g2(tmp_path, name, net, *extra, model="sg13_lv_nmos", replace=None):
+    (tmp_path / name).mkdir()
+    header, folder = sg13g2_inputs(tmp_path / name, replace)
+    return run_stb(tmp_path / name / "run", "sg13g2/fixture.spice", net, "sg_loop",
+                   "sg13g2/loop.spice", "--start", "1", *extra, model=model, header=header,
+                   start_up_folder=folder)
+
+
+def test_sg13g2_loop_is_the_same_at_three_breaks(tmp_path):
+    result, at_gate = run_sg13g2(tmp_path, "gate", "j")
+    assert result.returncode == 0, result.stderr
+    assert at_gate["crossings"] == 1
+    print(f"* gate: {at_gate['pm_deg']:.2f} deg at {at_gate['ugf_mhz']:.3f} MHz")
+    for name, net, extra, model in (("drain", "o", ("--terminal", "d", "--moved", "return"),
+                                     "sg13_lv_nmos"),
+                                    ("resistor", "o", ("--terminal", "any"), "rppd")):
+        result, figures = run_sg13g2(tmp_path, name, net, *extra, model=model)
+        assert result.returncode == 0, result.stderr
+        print(f"* {name}: {figures['pm_deg']:.2f} deg at {figures['ugf_mhz']:.3f} MHz")
+        assert figures["pm_deg"] == pytest.approx(at_gate["pm_deg"], abs=0.3)
+        assert figures["ugf_mhz"] == pytest.approx(at_gate["ugf_mhz"], rel=0.01)
+
+
+def test_missing_start_up_file_fails(tmp_path):
+    header, _ = sg13g2_inputs(tmp_path)
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    result, figures = run_stb(tmp_path / "run", "sg13g2/fixture.spice", "j", "sg_loop",
+                              "sg13g2/loop.spice", model="sg13_lv_nmos", header=header,
+                              start_up_folder=empty)
+    assert result.returncode == 1
+    assert "cannot read" in result.stderr
+    assert not figures
+
+
+def test_start_up_file_with_an_absent_model_fails(tmp_path):
+    result, figures = run_sg13g2(tmp_path, "run", "j", replace=("psp103.osdi", "absent.osdi"))
+    assert result.returncode == 1
+    assert "ngspice failed" in result.stderr and "absent.osdi" in result.stderr
+    assert not figures
+
+
+def test_start_up_file_keeps_one_thread(tmp_path):
+    assert start_up({}) is None
+    (tmp_path / ".spiceinit").write_text("set num_threads=4\nset ng_nomodcheck\n")
+    text = start_up({"SPICE_USERINIT_DIR": str(tmp_path)})
+    print(text)
+    assert text.startswith("set num_threads=4\nset ng_nomodcheck\n")
+    assert text.splitlines()[-1] == "set num_threads=1"
 
 
 # Netlist editing

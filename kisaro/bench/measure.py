@@ -391,9 +391,9 @@ def in_file(path, measure, *arguments):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def read_pulse(path, t0, polarity, charge=None):
-    data = read_columns(path, "time", "v(out)")
-    time, volts = data["time"], data["v(out)"]
+def read_pulse(path, t0, polarity, charge=None, column="v(out)"):
+    data = read_columns(path, "time", column)
+    time, volts = data["time"], data[column.lower()]
 
     # Take the greatest drift of a 0 fC record wherever it lies, since it holds no pulse to peak
     if charge == 0:
@@ -402,7 +402,7 @@ def read_pulse(path, t0, polarity, charge=None):
     return in_file(path, pulse_peak, time, volts, t0, polarity)
 
 
-def measure_pulses(files, charges, t0, polarity):
+def measure_pulses(files, charges, t0, polarity, column="v(out)"):
     if len(files) != len(charges):
         raise MeasureError(f"{len(files)} pulse files but {len(charges)} charges")
     if len(set(charges)) != len(charges):
@@ -413,7 +413,7 @@ def measure_pulses(files, charges, t0, polarity):
 
     amplitudes, peak_times = [], []
     for path, charge in zip(files, charges):
-        amplitude, peak_time = read_pulse(path, t0, polarity, charge)
+        amplitude, peak_time = read_pulse(path, t0, polarity, charge, column)
         progress(f"{path}: {charge:g} fC peaks at {amplitude * 1e3:.4g} mV after {peak_time * 1e9:.4g} ns")
         amplitudes.append(amplitude)
         peak_times.append(peak_time)
@@ -680,7 +680,8 @@ def measure_supply(step_path, pulse_path, t0, step, polarity):
 
 
 def run_pulse(arguments):
-    return measure_pulses(arguments.files, arguments.charges, arguments.t0, arguments.polarity)
+    return measure_pulses(arguments.files, arguments.charges, arguments.t0, arguments.polarity,
+                          arguments.column)
 
 
 def run_noise(arguments):
@@ -790,6 +791,7 @@ def build_parser():
     pulse = benches.add_parser("pulse", help="gain, peaking time and INL")
     add_timing(pulse)
     add_pulses(pulse, "--files")
+    pulse.add_argument("--column", default="v(out)", help="column of the pulse files to measure")
     pulse.set_defaults(run=run_pulse)
 
     noise = benches.add_parser("noise", help="integrated noise and ENC")

@@ -140,6 +140,24 @@ def break_loop(text, top, path, model, terminal, moved, voltage, current):
 
 # Simulation
 
+def start_up(environment):
+    """Text of the run folder's .spiceinit, or None for the project's own.
+
+    A .spiceinit in the run folder hides the one in SPICE_USERINIT_DIR, where signoff
+    loads the kit's OSDI models, so that file is copied. One thread is kept whatever it sets.
+    """
+    folder = environment.get("SPICE_USERINIT_DIR")
+    if not folder:
+        return None
+    path = Path(folder) / ".spiceinit"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise StbError(f"{path}: cannot read ({error.strerror}), "
+                       "so the kit's start-up commands are unknown") from None
+    return text.rstrip("\n") + "\nset num_threads=1\n"
+
+
 def write_deck(folder, name, title, header, netlist, body, sweep, vectors):
     data = folder / f"{name}.dat"
     deck = [title, f".include {header}", netlist, *body, ".control",
@@ -280,12 +298,13 @@ def measure(arguments):
         raise StbError(f"sweep from {arguments.start:g} to {arguments.stop:g} Hz is not valid")
 
     # Run the voltage and the current injection
+    spiceinit = start_up(os.environ)
     runs = []
     for name, voltage, current in (("inject_v", 1, 0), ("inject_i", 0, 1)):
         netlist, count, vectors = break_loop(text, arguments.top, arguments.net, arguments.model,
                                              arguments.terminal, arguments.moved, voltage, current)
         deck, data = write_deck(folder, name, title, arguments.header, netlist, body, sweep, vectors)
-        run(deck, folder)
+        run(deck, folder, spiceinit)
         runs.append(read_complex(data, 3))
     print(f"* broke {count} terminals on {arguments.net}", flush=True)
     if runs[0][0] != runs[1][0]:
