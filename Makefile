@@ -6,6 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 include design/sky130/netlist.mk
+include design/sg13g2/netlist.mk
 
 SKY130_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SKY130_GDS := build/sky130/layout/csa_shaper.gds
@@ -21,13 +22,16 @@ SIZE_ARGS := --power 42u --cdet 2p --tpeak 200n
 # The SKY130 channel's input branch (32.4 uA at tt), its feedback capacitor and the
 # shot-noise current of its feedback devices that kisaro predict gives at tt
 SKY130_SIZING_ARGS := --power 38.8u --cdet 2p --tpeak 200n --cf 117f --feedback-current 3.3n
+# The same for SG13G2: 35.7 uA at tt, its 10 um by 10 um cmim feedback capacitor, and the
+# nominal peaking time of its schematic
+SG13G2_SIZING_ARGS := --power 42.9u --cdet 2p --tpeak 195n --cf 152f --feedback-current 2.9n
 
 .PHONY: all netlist views layout signoff test fit size sizing characterise clean
 all: netlist layout
 
-netlist: netlist-sky130
+netlist: netlist-sky130 netlist-sg13g2
 
-views: views-sky130
+views: views-sky130 views-sg13g2
 
 layout: $(SKY130_GDS)
 
@@ -86,9 +90,10 @@ size: $(VENV)/installed
 		cp build/$$kit/enc_map.png doc/figures/enc_map_$$kit.png; \
 	done
 
-# Size the SKY130 channel's input device; writes design/sky130/sizing.json
+# Size each channel's input device; writes design/KIT/sizing.json
 sizing: $(VENV)/installed
 	$(VENV)/bin/kisaro size --kit sky130 $(SKY130_SIZING_ARGS) --write
+	$(VENV)/bin/kisaro size --kit sg13g2 $(SG13G2_SIZING_ARGS) --write
 
 clean:
 	rm -rf build

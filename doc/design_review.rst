@@ -28,12 +28,12 @@ First review
    * - 3
      - The SG13G2 CSA output sits at 0.15 V to 0.17 V at ff_hot, too low for the input device and its cascode.
      - high
-     - Not built yet. The SG13G2 channel comes in a later issue.
-     - Pending row ``csa_shaper_sg13g2:*``.
+     - On the SG13G2 schematic the feedback transconductor holds the CSA output at half of vdd, whatever the input's Vgs, so no follower is needed. The cascode node is set by a diode of the cascode's own length above an rppd resistor, 0.175 V at ss_cold to 0.273 V at ff_hot. Before the shaper was sized, the CSA alone gave at most 0.51 % INL and 63 dB to 80 dB of loop gain over the eight corners (0.43 % and 79.8 dB at ss_cold, 0.42 % and 65.6 dB at ff_hot). The PMOS cascode keeps no margin at ff_hot_lowvdd with +2 nA during 20 fC (``doc/channel_sg13g2.rst``, "Headroom").
+     - The ``headroom``, ``csa_pulse`` and ``stb_csa`` benches of ``signoff/csa_shaper_sg13g2_records.toml`` and the inl row, on the schematic; pending row ``csa_shaper_sg13g2:*`` until the extracted netlist is signed off.
    * - 4
      - A poly resistor with a MIM capacitor spreads the peaking time by 1.70 or more, more than the 150 ns to 250 ns window allows.
      - high
-     - Replaced by findings 8 and 9 of the review of the first layout, which found that xhigh_po looks noiseless and free of drift only in ngspice. The differentiator and the integrating capacitor in the amplifier's feedback use MIM; the pole behind the amplifier uses high_po with an NMOS capacitor (finding 9 of that review, and finding 14 of the review of the repaired channel). No trim is used.
+     - Replaced by findings 8 and 9 of the review of the first layout, which found that xhigh_po looks noiseless and free of drift only in ngspice. The differentiator and the integrating capacitor in the amplifier's feedback use MIM; the pole behind the amplifier uses high_po with an NMOS capacitor (finding 9 of that review, and finding 14 of the review of the repaired channel). No trim is used. On SG13G2 all three time constants use rppd with cmim, and the schematic's peaking time spans 153.4 ns to 244.1 ns over the eight corners and both loads.
      - The peaking row at the five corners and at the three crossing corners.
    * - 5
      - Every bench starts from an operating point, which finds the working state of a self-biased reference even without a start-up circuit.

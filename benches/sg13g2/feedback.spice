@@ -1,0 +1,1 @@
+../sky130/feedback.spice

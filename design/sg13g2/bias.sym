@@ -1,0 +1,28 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+L 4 80 -20 100 -20 {}
+L 4 80 20 100 20 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+B 5 97.5 -22.5 102.5 -17.5 {name=vbn dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=vbp dir=out}
+T {vdd} -10 -55 0 0 0.2 0.2 {}
+T {vss} -10 43 0 0 0.2 0.2 {}
+T {vbn} 75 -26 0 1 0.2 0.2 {}
+T {vbp} 75 14 0 1 0.2 0.2 {}
+T {@symname} -80 65 0 0 0.3 0.3 {}
+T {@name} 85 -85 0 0 0.2 0.2 {}
