@@ -34,18 +34,18 @@ The CSA is a single cascoded common-source stage. The input device is an sg13_lv
 
 As on SKY130, most of the input current comes through the resistor XRL (rppd, 1 um by 118 um, 30.6 kOhm) from vdd into the cascode node ``nd``, and the cascoded PMOS load XM4 over XM3 carries the rest. The ``bias_op`` bench gives the branch currents and levels.
 
-==============  =========  ========  =========  ======================  ======
-Corner          input uA   load uA   nd (V)     feedback tail (nA)      co (V)
-==============  =========  ========  =========  ======================  ======
-tt              35.74      3.54      0.222      3.22                    0.598
-ss_cold         29.55      2.20      0.175      2.53                    0.541
-ss_hot          28.07      3.39      0.246      3.06                    0.542
-ff_hot          43.08      5.21      0.273      4.46                    0.644
-ff_cold         45.29      3.50      0.188      3.68                    0.646
-ss_lowpass_cold 36.02      2.68      0.176      3.02                    0.541
-ff_highpass_hot 35.41      4.36      0.271      3.72                    0.642
-ff_hot_lowvdd   34.31      4.58      0.258      4.17                    0.549
-==============  =========  ========  =========  ======================  ======
+================  =========  ========  =========  ======================  ======
+Corner            input uA   load uA   nd (V)     feedback tail (nA)      co (V)
+================  =========  ========  =========  ======================  ======
+tt                35.74      3.54      0.222      3.22                    0.598
+ss_cold           29.55      2.20      0.175      2.53                    0.541
+ss_hot            28.07      3.39      0.246      3.06                    0.542
+ff_hot            43.08      5.21      0.273      4.46                    0.644
+ff_cold           45.29      3.50      0.188      3.68                    0.646
+ss_lowpass_cold   36.02      2.68      0.176      3.02                    0.541
+ff_highpass_hot   35.41      4.36      0.271      3.72                    0.642
+ff_hot_lowvdd     34.31      4.58      0.258      4.17                    0.549
+================  =========  ========  =========  ======================  ======
 
 Headroom
 ~~~~~~~~
@@ -89,7 +89,7 @@ ff_highpass_hot   5.24          0.36      64.5         19.1          105.4
 ff_hot_lowvdd     6.11          0.43      63.3         16.6          114.6
 ================  ============  ========  ===========  ============  =========
 
-The CSA's INL over 0 to 20 fC is at most 0.51 % (ff_cold), and 0.43 % at ss_cold and 0.42 % at ff_hot. Its loop gain at low frequency is 63 dB to 80 dB, and the loop crosses unit gain once, at 15 MHz to 27 MHz, with at least 101 degrees.
+The CSA's INL over 0 to 20 fC is at most 0.51 % (ff_cold), and 0.43 % at ss_cold and 0.42 % at ff_hot. Its greatest loop gain is 63 dB to 80 dB, and the loop crosses unit gain once, at 15 MHz to 27 MHz, with at least 101 degrees.
 
 The CSA's gain is below 1/Cf = 6.60 mV/fC (151.6 fF at tt), because the differentiator loads ``co`` during the pulse. While XCD passes the edge, ``co`` sees XR1 (74.65 kOhm) into the amplifier's virtual ground, so the CSA's open-loop gain falls to about gm R1 = 1.0 mS x 74.65 kOhm = 75 and the 2.41 pF at the input (detector, input device, feedback devices) adds 2.41 pF / 75 = 32 fF to Cf. For 10 fC that gives 10 fC / 184 fF = 54.4 mV, against a peak of 56.9 mV in the ``stages`` bench at tt; the output rises to 47.7 mV within 30 ns and creeps up as XCD charges.
 
@@ -98,13 +98,13 @@ Feedback and leakage
 
 The feedback capacitor XCF is a 10 um by 10 um cmim (151.6 fF). The DC feedback is the transconductor of the SKY130 channel: a PMOS pair compares ``co`` (XT2A, XT2B) with ``vfb`` (XT1), XT1's drain feeds the input, and the diode XT4 and its copy XT5, six times larger, return the ``co`` side's current from the input. Its tail XT3 copies through the diode XT7 the current of three sg13_lv_nmos of 1 um by 10 um in series on ``vbn`` (XT8A to XT8C), 3.22 nA at tt and 2.53 nA at ss_cold. Their W/L ratio to the reference diode XB1, with XT7 7.2 times XT3, would give 1.59 nA at tt; the long devices carry about twice that, and the kit's lv devices have a lower threshold at long lengths (see the leakage figures below).
 
-The kit's lv devices leak much at the fast hot corners, and that shaped three choices. In single-device ngspice runs at ff and 85 C with Vgs = 0 (scratch decks, not committed), an sg13_lv_nmos of 10 um by 10 um carried 40 nA, one of 1 um by 0.13 um 1.1 nA, and an sg13_hv_nmos of 1 um by 1 um 1.6 pA.
+The kit's lv devices leak much at the fast hot corners, and that shaped three choices. In single-device ngspice runs at ff and 85 C with Vgs = 0 and Vds = 0.6 V (scratch decks, not committed), an sg13_lv_nmos of 10 um by 10 um carried 40 nA, one of 1 um by 0.13 um 1.1 nA, and an sg13_hv_nmos of 1 um by 1 um 1.6 pA.
 
 - The return mirror XT4 and XT5 must be off when the ``co`` side carries nothing, or its own leakage outweighs the few nA of the tail. With long lv devices (first draft, scratch netlist) XT5 leaked 5 nA at ff_hot and the channel stayed at ``co`` = vdd after power-on. XT4 and XT5 are therefore of the shortest length, 0.15 um by 0.13 um and six such fingers, which leak least.
 - An hv mirror (a later draft, 5 um by 1 um and 30 um by 1 um) avoided that leakage, but its diode voltage, 0.42 V at ss_cold, left XT2A no room when ``co`` fell, and with -1 nA the operating point settled with ``co`` at 0 V. The lv diode sits at 0.37 V there, and the pair is long and narrow (XT1 0.9 um by 10 um, XT2A 0.15 um, XT2B 0.75 um, all 10 um long), which raises its source ``fp`` by 85 mV, to 0.95 V at ss_cold (a schematic trial with the earlier pair, scratch netlist), so that with -2 nA the operating point is found with ``co`` at 0.49 V at ss_cold. That leaves the tail XT3 0.13 V from drain to source there.
 - The capacitor XT6 on ``ng`` is an sg13_hv_nmos. With an lv device of 10 um by 10 um there (a draft), XT5 returned only half of the current that XT2A gave XT4 at tt; with the thick-oxide device it returns all of it. The start-up device XK1 of the SKY130 channel is left out: an lv device of 0.15 um by 10 um there carried 3.5 nA at tt and 12.7 nA at ff_hot, an hv one of 0.3 um by 10 um 2.8 nA at ff_hot with ``co`` at half of vdd, and the channel starts at every corner without it (``startup`` row).
 
-With these, the gain changes by at most 1.47 % with DC input currents of -2 nA to +2 nA (ff_highpass_hot), and the CSA output moves by 0.09 V to 0.13 V over that range. The decay time of the CSA output after 1 fC is at least 21.9 peaking times (ff_cold), where the tail is largest against the peaking time.
+With these, the gain changes by at most 1.47 % with DC input currents of -2 nA to +2 nA (ff_highpass_hot), and the CSA output moves by 0.06 V to 0.13 V over that range. The decay time of the CSA output after 1 fC is at least 21.9 peaking times (ff_cold), where the tail is largest against the peaking time.
 
 Shaper
 ------
@@ -186,7 +186,7 @@ rate (<= 5 %)                 0.33     0.39     0.64     0.20     0.00     0.11 
 feedback_time (>= 20)         28.2     24.6     31.6     29.6     21.9     25.1     29.8     31.5
 ============================  =======  =======  =======  =======  =======  =======  =======  =======
 
-The shaper amplifier's phase margin is the same to 0.1 degree with 0.2 pF, 1 pF and 2 pF, so the table gives it once. At tt it crosses unit gain at 12.8 MHz with a loop gain of 56.1 dB at low frequency. The buffer's loop crosses unit gain twice; its low crossing lies at 43 kHz to 74 kHz with at least 103.1 degrees over every corner and load, and the row takes the high crossing, 12.7 MHz to 22.8 MHz with 1 pF.
+The shaper amplifier's phase margin is the same to 0.1 degree with 0.2 pF, 1 pF and 2 pF, so the table gives it once. At tt it crosses unit gain at 12.8 MHz, and its greatest loop gain is 56.1 dB. The buffer's loop crosses unit gain twice; its low crossing lies at 43 kHz to 74 kHz with at least 103.1 degrees over every corner and load, and the row takes the high crossing, 12.7 MHz to 22.8 MHz with 1 pF.
 
 The 40 mismatch samples at tt and 1.08 V all meet the enc and gain rows (row ``yield``): their ENC spans 261.6 e- to 278.7 e- and their gain 8.94 mV/fC to 9.18 mV/fC. The prediction row gives 0.94 % at tt, and ``load_peaking`` 1.21 % at tt.
 

@@ -155,34 +155,34 @@ headroom    at the ff corner, 85 C and 1.32 V, the CSA output level is less than
             voltages of the input device and the cascode plus 50 mV
 ==========  ===================================================================================
 
-The CSA output level is the kit's. On SKY130 the DC feedback holds it at 0.43 of vdd. On SG13G2 it sits at the input device's Vgs, lifted by one source follower of about one Vgs, as the channel plan puts it; the cascode is the SKY130 channel's (20 um by 0.25 um) until the SG13G2 channel is drawn.
+The CSA output level is the channel's. On SKY130 the DC feedback holds it at 0.43 of vdd, and on SG13G2 at 0.5 of vdd (``doc/channel_sg13g2.rst``, "Headroom"). On both kits the cascode is 20 um by 0.25 um, as in the channels.
 
 The optimum is the kept point of least ENC_mfb. ``kisaro size`` fails when it lies on an edge of the rho or width grid, because the true optimum is then outside the grid. Otherwise it names the reasons that dropped a neighbour with a lower ENC_mfb as the bound that holds the optimum, or ``none``. The optimum is then drawn on the kit's grid as instances of at most 100 um, with fingers near the fit's finger width, and one ngspice operating point at the drawn size, found by a DC sweep at the drain current and an AC run at 1 MHz, gives the model's error in gm and Cgs.
 
 Results
 -------
 
-``make size`` of 24 December 2026, with the committed fits, sized both kits for the channel: 42 uW (35 uA), a 2 pF detector, 200 ns, Cf = 100 fF and a feedback resistor of 40 MOhm.
+``make size`` with the committed fits sizes both kits for the figures of the plan: 42 uW (35 uA), a 2 pF detector, 200 ns, Cf = 100 fF and a feedback resistor of 40 MOhm. The SKY130 column is from its run of 24 December 2026, and the SG13G2 column from its run of 25 December 2026, after the SG13G2 headroom took the channel's output level.
 
 ======================  ==========================  ==========================
 Figure                  SKY130                      SG13G2
 ======================  ==========================  ==========================
-rho                     0.083                       0.0081
-W, L                    110.8 um, 0.245 um          249.9 um, 0.161 um
-drawn                   2 x 6 fingers of 9.235 um   3 x 17 fingers of 4.9 um
-Vgs at tt               0.499 V                     0.278 V
-gm, Cgs, Cgd (model)    830 uS, 137 fF, 28 fF       967 uS, 152 fF, 110 fF
-ENC_mfb                 96.8 e-                     81.8 e-
+rho                     0.083                       0.0072
+W, L                    110.8 um, 0.245 um          260.9 um, 0.191 um
+drawn                   2 x 6 fingers of 9.235 um   3 x 17 fingers of 5.115 um
+Vgs at tt               0.499 V                     0.254 V
+gm, Cgs, Cgd (model)    830 uS, 137 fF, 28 fF       985 uS, 172 fF, 115 fF
+ENC_mfb                 96.8 e-                     81.7 e-
 ENC_crrc                167.6 e-                    121.3 e-
-efficiency              0.578                       0.675
-bound                   none                        headroom
-gm error at the drawn   +1.5 %                      -1.8 %
-Cgs error at the drawn  -0.7 %                      +6.7 %
+efficiency              0.578                       0.674
+bound                   none                        none
+gm error at the drawn   +1.5 %                      -1.9 %
+Cgs error at the drawn  -0.7 %                      +6.2 %
 points dropped          length 31520, valid 13655,  length 31894, valid 20464,
-                        headroom 6195               headroom 19785
+                        headroom 6195               headroom 8378
 ======================  ==========================  ==========================
 
-On SKY130 the optimum lies inside the kept region and nothing holds it. It is close to the channel's first input device (120 um by 0.25 um), which was sized without Kisaro, and the ENC surface is flat: ENC_mfb stays within 10 % of its least value over widths of 12 um to 670 um along the band of legal lengths (the grid of ``make size``). On SG13G2 the headroom holds the optimum. Without the follower (a plain output at Vgs) the kept region shrinks to short, narrow devices at high density: a scratch run of the same day with ``followers = 0`` in a copy of the kit's settings put the optimum at 14.2 um by 0.13 um with 204 e- of ENC_crrc, held by the length limit and the headroom.
+On SKY130 the optimum lies inside the kept region and nothing holds it. It is close to the channel's first input device (120 um by 0.25 um), which was sized without Kisaro, and the ENC surface is flat: ENC_mfb stays within 10 % of its least value over widths of 12 um to 670 um along the band of legal lengths (the grid of ``make size``). On SG13G2 nothing holds the optimum either. With the output at the input's Vgs and one follower, as the plan first had it, the headroom held it at 249.9 um by 0.161 um (81.8 e- of ENC_mfb, run of 24 December 2026), and with a plain output at Vgs a scratch run of that day put it at 14.2 um by 0.13 um with 204 e- of ENC_crrc, held by the length limit and the headroom.
 
 .. figure:: figures/enc_map_sky130.png
    :width: 80%
@@ -192,7 +192,7 @@ On SKY130 the optimum lies inside the kept region and nothing holds it. It is cl
 .. figure:: figures/enc_map_sg13g2.png
    :width: 80%
 
-   The same on SG13G2, with one follower lifting the cascode node.
+   The same on SG13G2, with the CSA output at half of vdd.
 
 ENC_mfb and ENC_crrc cover the input device, the feedback and the detector only. The load, the cascode and the shaper of the channel add to the channel's ENC, which ``kisaro predict`` gives (see "Prediction").
 
@@ -254,4 +254,4 @@ Weak points
 - The model's largest errors are in gm: 7.4 % at 0.15 um and 8.1 % at 8 um on SKY130, and 44 % to 48 % above 3 um on SG13G2 in strong inversion (those points are dropped as invalid). At the two optima the drawn device's gm lies within 1.8 % and its Cgs within 6.7 % of ngspice.
 - The ENC surface is flat near the optimum, and the constants change from one fitted length to the next, so the least ENC_mfb can sit a few grid steps inside a grid edge while the ENC still falls beyond it. With the width grid cut to 20 um to 60 um, the SKY130 optimum lay at 58.7 um and was not reported as an edge.
 - Outside the fitted lengths the sweep estimates a dropped point's length from the end slope of the product law but holds the constants at their end values; such points are only used to decide whether a dropped neighbour would have been better.
-- The headroom is checked at ff and 85 C only, with a fixed cascode and, on SG13G2, an assumed follower. The gate leakage of SG13G2 and its gate resistance, which ngspice includes, are not in the model.
+- The headroom is checked at ff and 85 C only, with a fixed cascode and the CSA output at a fixed fraction of vdd. The gate leakage of SG13G2 and its gate resistance, which ngspice includes, are not in the model.
