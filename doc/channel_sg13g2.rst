@@ -74,7 +74,7 @@ At ss_cold, with the full swing of 20 fC, the input device keeps 83 mV and the l
 The CSA alone
 ~~~~~~~~~~~~~
 
-The ``csa_pulse`` bench sends 0 to 20 fC and measures the CSA output ``co``, and ``stb_csa`` breaks the CSA's loop at the drains of the input devices, on the ``nd`` side, with the same tool as the shaper's stability benches.
+The ``csa_pulse`` bench runs the pulse deck, 0 to 20 fC, and measures the CSA output ``co`` that the deck also writes, and ``stb_csa`` breaks the CSA's loop at the drains of the input devices, on the ``nd`` side, with the same tool as the shaper's stability benches.
 
 ================  ============  ========  ===========  ============  =========
 Corner            gain (mV/fC)  INL (%)   loop (dB)    unity (MHz)   PM (deg)

@@ -11,14 +11,14 @@ IQ in vss PULSE(0 0 100n 0.1n 0.1n 9.9n 1)
 set wr_singlescale
 set wr_vecnames
 
-* run one transient for each charge in 2 fC steps
+* run one transient for each charge in 2 fC steps, keeping the CSA output too
 let charge = 0
 while charge <= 20
   let amplitude = charge * 1e-7
   alter @iq[pulse] = [ 0 $&amplitude 100n 0.1n 0.1n 9.9n 1 ]
   tran 1n 700n
   set name = "$&charge"
-  wrdata q{$name}.dat v(out)
+  wrdata q{$name}.dat v(out) v(xdut.co)
   let charge = charge + 2
 end
 .endc

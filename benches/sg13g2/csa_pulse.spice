@@ -1,25 +1,0 @@
-* csa_shaper CSA output for charges from 0 to 20 fC
-.param cload=1p
-XDUT in out vdd vss csa_shaper
-VDD vdd 0 {vdd}
-VSS vss 0 0
-CDET in vss 2p
-CLOAD out vss {cload}
-IQ in vss PULSE(0 0 100n 0.1n 0.1n 9.9n 1)
-
-.control
-set wr_singlescale
-set wr_vecnames
-
-* run one transient for each charge in 2 fC steps and keep the CSA output
-let charge = 0
-while charge <= 20
-  let amplitude = charge * 1e-7
-  alter @iq[pulse] = [ 0 $&amplitude 100n 0.1n 0.1n 9.9n 1 ]
-  tran 1n 700n
-  set name = "$&charge"
-  wrdata co{$name}.dat v(xdut.co)
-  let charge = charge + 2
-end
-.endc
-.end
