@@ -1,7 +1,7 @@
 SG13G2 channel
 ==============
 
-The ``csa_shaper`` block on SG13G2 is the same detector channel as on SKY130: it takes the charge of a 2 pF detector at ``in`` and gives a shaped, negative-going pulse at ``out``, through its own buffer, into 0.2 pF to 2 pF. It needs only ``vdd`` and ``vss``. This document covers the schematic. The layout, the extraction and the sign-off run follow, so every figure here is a schematic figure, and every row of the channel stays in ``signoff/pending`` (``csa_shaper_sg13g2:*``) until the whole run on the extracted netlist.
+The ``csa_shaper`` block on SG13G2 is the same detector channel as on SKY130: it takes the charge of a 2 pF detector at ``in`` and gives a shaped, negative-going pulse at ``out``, through its own buffer, into 0.2 pF to 2 pF. It needs only ``vdd`` and ``vss``. The pulse rows are measured with a 10 ns rectangular current pulled out of ``in``, and the peaking time is taken from the start of that pulse, so a shorter pulse peaks earlier. This document covers the schematic. The layout, the extraction and the sign-off run follow, so every figure here is a schematic figure, and every row of the channel stays in ``signoff/pending`` (``csa_shaper_sg13g2:*``) until the whole run on the extracted netlist.
 
 =======  =========  ===============================================================
 Port     Direction  Description

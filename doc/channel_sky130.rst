@@ -1,7 +1,7 @@
 SKY130 channel
 ==============
 
-The ``csa_shaper`` block is one detector channel on SKY130. It takes the charge of a 2 pF detector at ``in`` and gives a shaped, negative-going voltage pulse at ``out``, through its own buffer, into a load of 0.2 pF to 2 pF (1 pF at the locked corners). It needs only ``vdd`` and ``vss``, because it contains its own bias.
+The ``csa_shaper`` block is one detector channel on SKY130. It takes the charge of a 2 pF detector at ``in`` and gives a shaped, negative-going voltage pulse at ``out``, through its own buffer, into a load of 0.2 pF to 2 pF (1 pF at the locked corners). It needs only ``vdd`` and ``vss``, because it contains its own bias. The pulse rows are measured with a 10 ns rectangular current pulled out of ``in``, and the peaking time is taken from the start of that pulse, so a shorter pulse peaks earlier.
 
 =======  =========  ===============================================================
 Port     Direction  Description

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the project's first design review, the second review of the plan, the review of the first SKY130 layout, the review of the repaired channel with its output load, and three faults found by running the landed tool. Each row gives the failing case, its severity, what the design does about it, and the test, run or pending row that checks it. Figures of the SKY130 channel come from the whole ``signoff run`` of CI unless a row says otherwise.
+This table follows the project's first design review, the second review of the plan, the review of the first SKY130 layout, the review of the repaired channel with its output load, and the faults found in the landed tool and its documents. Each row gives the failing case, its severity, what the design does about it, and the test, run or pending row that checks it. Figures of the SKY130 channel come from the whole ``signoff run`` of CI unless a row says otherwise.
 
 First review
 ------------
@@ -185,7 +185,7 @@ The figures come from the whole ``signoff run`` of 24 December 2026 on the extra
 Faults found in the landed tool
 -------------------------------
 
-These faults were found by running the tool as it had landed and by reading its benches.
+These faults were found by running the tool as it had landed and by reading its benches and documents.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +211,8 @@ These faults were found by running the tool as it had landed and by reading its 
      - medium
      - ``kisaro.bench.stb`` measures every crossing of unit loop gain and gives the least margin as ``pm_deg``, with each crossing's frequency and margin. It fails when the loop gain never exceeds 1, is still at least 1 at the sweep's end, or is at least 1 at its start without being flat over the first decade, where a crossing may lie below the sweep. Both stb benches sweep from 1 Hz. In the whole ``signoff run`` of 24 December 2026 the low crossing lies at 15.6 kHz to 38.6 kHz with 103.8 to 111.1 degrees, and the high one at 5.9 MHz to 12.7 MHz with 56.8 to 69.8 degrees, which the row takes at every corner and load.
      - The ``buffer_margin`` row; ``tests/test_stb.py``, with two crossings of unequal margins in both orders, a crossing at each edge of the sweep, a loop without a crossing, the flatness limits just inside and past, and an ngspice loop with a coupling capacitor whose two crossings matched the closed form within 0.04 degree and 0.05 % in its run of 24 December 2026 (the test allows 0.5 degree and 2 %); both crossings at every corner and load in the channel document ("Stability").
+   * - 24
+     - The documents did not name the charge pulse of the peaking time, and a shorter pulse peaks earlier.
+     - low
+     - The datasheet and channel documents name the 10 ns rectangular pulse.
+     - None, a change of words.

@@ -101,7 +101,8 @@ parameters:
   pulse:
     display: pulse
     description: conversion gain, slope of the peak amplitude over 0 to 20 fC; peaking time from the start
-      of the charge pulse to the shaper peak; integral non-linearity over 0 to 20 fC, of the 20 fC amplitude
+      of a 10 ns rectangular charge pulse to the shaper peak, at every charge up to 20 fC; integral non-linearity
+      over 0 to 20 fC, of the 20 fC amplitude
     spec:
       gain_mv_fc:
         display: gain (mV/fC)
@@ -112,7 +113,8 @@ parameters:
           value: 12.0
       tpeak_ns:
         display: peaking (ns)
-        description: peaking time from the start of the charge pulse to the shaper peak
+        description: peaking time from the start of a 10 ns rectangular charge pulse to the shaper peak,
+          at every charge up to 20 fC
         minimum:
           value: 150.0
         maximum:

@@ -110,7 +110,7 @@ Conversion gain, slope of the peak amplitude over 0 to 20 fC, 6 to 12 mV/fC.
 
 ### peaking
 
-Peaking time from the start of the charge pulse to the shaper peak, 150 to 250 ns.
+Peaking time from the start of a 10 ns rectangular charge pulse to the shaper peak, at every charge up to 20 fC, 150 to 250 ns.
 
 | Point | Schematic | Extracted |
 |---|---|---|
