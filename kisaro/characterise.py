@@ -15,7 +15,7 @@ from pathlib import Path
 
 import yaml
 
-from kisaro.spice import SPICEINIT, SpiceError, kit_library, printed_values, run as run_spice
+from kisaro.spice import PRINTED, SPICEINIT, SpiceError, kit_library, run as run_spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CACE = "CACE"
@@ -315,10 +315,58 @@ def figures_of_run(config, bench_name, directory, names, header_path=None, netli
         if not printed.is_file():
             raise CharacteriseError(f"{bench_name}: the deck wrote no {DECK_FIGURES}")
         output += printed.read_text()
+    return held_values(config, bench_name, output, [name.lower() for name in names])
+
+
+def printed_lists(output, names):
+    """Every value printed as 'name = number' for each name, in the order printed."""
+    found = {name: [] for name in names}
+    for line in output.splitlines():
+        match = PRINTED.match(line)
+        if not match or match.group(1).lower() not in found:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise CharacteriseError(f"{match.group(1)} = {match.group(2)} is not a number") from None
+        if not math.isfinite(value):
+            raise CharacteriseError(f"{match.group(1)} = {match.group(2)} is not finite")
+        found[match.group(1).lower()].append(value)
+    missing = [name for name, values in found.items() if not values]
+    if missing:
+        raise CharacteriseError(f"no value printed for {', '.join(missing)}")
+    return found
+
+
+def margin(value, row):
+    """How far a value lies inside a row's limits; negative where it lies outside."""
+    inside = []
+    if row.minimum is not None:
+        inside.append(value - row.minimum)
+    if row.maximum is not None:
+        inside.append(row.maximum - value)
+    return min(inside)
+
+
+def held_values(config, bench_name, output, names):
+    """One value for each named figure. A figure printed more than once, as a least and a
+    greatest, gives CACE the value nearest to or furthest past its row's limits."""
     try:
-        return printed_values(output, [name.lower() for name in names])
-    except SpiceError as error:
+        found = printed_lists(output, names)
+    except CharacteriseError as error:
         raise CharacteriseError(f"{bench_name}: {error}") from None
+    values = {}
+    for name, printed in found.items():
+        if len(printed) == 1:
+            values[name] = printed[0]
+            continue
+        rows = [row for row in config.rows if row.bench == bench_name and row.figure.lower() == name]
+        limits = {(row.minimum, row.maximum) for row in rows}
+        if len(limits) != 1:
+            raise CharacteriseError(f"{bench_name}: {name} is printed {len(printed)} times, and "
+                                    f"{len(limits)} sets of row limits hold it, not one")
+        values[name] = min(printed, key=lambda value: margin(value, rows[0]))
+    return values
 
 
 MAGIC_BOX = re.compile(r"microns:\s+([0-9.]+)\s*x\s*([0-9.]+)\s+.*?([0-9.]+)\s*$")

@@ -89,7 +89,7 @@ def test_rows_of_one_bench_and_conditions_share_a_group():
     groups = {group.name: group for group in characterise.group_rows(config)}
     assert [row.name for row in groups["pulse"].rows] == ["gain", "peaking", "inl"]
     assert [row.name for row in groups["pulse_cload"].rows] == ["gain_load", "peaking_load",
-                                                                 "inl_load"]
+                                                                 "peaking_charge", "inl_load"]
     assert groups["mc_vdd"].corners == ["tt_vdd_1.08_mismatch"]
     assert groups["mc_vdd"].samples == 40
     assert groups["layout"].corners == ["tt"]
@@ -124,6 +124,51 @@ def test_figures_of_a_bad_post_line_fail(tmp_path, post, message):
     config = bench_config(tmp_path, {"b": {"deck": "x.spice", "post": post}})
     with pytest.raises(CharacteriseError, match=message):
         characterise.figures_of_run(config, "b", tmp_path, ["a", "c"])
+
+
+def span_config(tmp_path, post, rows):
+    config = bench_config(tmp_path, {"b": {"deck": "x.spice", "post": post}})
+    config.rows = rows
+    return config
+
+
+WINDOW = Row(name="window", bench="b", figure="t", minimum=150, maximum=250)
+
+
+@pytest.mark.parametrize("printed, kept", [
+    ((149.9, 155.6), 149.9),
+    ((155.6, 149.9), 149.9),
+    ((160.0, 250.1), 250.1),
+    ((250.1, 160.0), 250.1),
+    ((151.0, 248.0), 151.0),
+    ((248.0, 151.0), 151.0),
+    ((150.5, 249.9), 249.9),
+    ((200.0, 200.0), 200.0),
+])
+def test_a_figure_printed_twice_gives_the_value_nearest_its_limits(tmp_path, printed, kept):
+    post = "; ".join(f"echo 't = {value}'" for value in printed)
+    config = span_config(tmp_path, post, [WINDOW])
+    assert characterise.figures_of_run(config, "b", tmp_path, ["t"]) == {"t": kept}
+
+
+def test_a_figure_printed_twice_under_a_minimum_alone(tmp_path):
+    row = Row(name="floor", bench="b", figure="t", minimum=150)
+    config = span_config(tmp_path, "echo 't = 151'; echo 't = 300'", [row])
+    assert characterise.figures_of_run(config, "b", tmp_path, ["t"]) == {"t": 151.0}
+
+
+@pytest.mark.parametrize("post, rows, message", [
+    ("echo 't = 151'; echo 't = 160'", [], "printed 2 times, and 0 sets"),
+    ("echo 't = 151'; echo 't = 160'",
+     [WINDOW, Row(name="other", bench="b", figure="t", minimum=140, maximum=250)],
+     "2 sets of row limits"),
+    ("echo 't = 151'; echo 't = x'", [WINDOW], "not a number"),
+    ("echo 't = 151'; echo 't = inf'", [WINDOW], "not finite"),
+])
+def test_a_figure_printed_twice_without_one_set_of_limits_fails(tmp_path, post, rows, message):
+    config = span_config(tmp_path, post, rows)
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.figures_of_run(config, "b", tmp_path, ["t"])
 
 
 def test_figures_printed_by_the_deck(tmp_path):

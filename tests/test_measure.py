@@ -15,6 +15,7 @@ from kisaro.bench.measure import (
     integrated_noise,
     least_squares_line,
     passes,
+    peaking_span,
     pulse_peak,
     read_limits,
     settled,
@@ -45,11 +46,11 @@ def write_text(path, text):
     return path
 
 
-def crrc_record(amplitude, polarity=1, step=1e-9, stop=600e-9):
+def crrc_record(amplitude, polarity=1, step=1e-9, stop=600e-9, tau=TAU):
     time = [i * step for i in range(round(stop / step) + 1)]
     volts = []
     for t in time:
-        x = (t - T0) / TAU
+        x = (t - T0) / tau
         pulse = amplitude * x * math.exp(1 - x) if t >= T0 else 0.0
         volts.append(BASELINE + polarity * pulse)
     return time, volts
@@ -390,11 +391,58 @@ def test_cli_pulse(tmp_path):
         "pulse", "--t0", T0, "--polarity", -1, "--files", *files, "--charges", *CHARGES
     )
     assert result.returncode == 0, result.stderr
-    assert set(figures) == {"gain_mv_fc", "tpeak_ns", "inl_pct", "amp20_mv"}
+    assert set(figures) == {"gain_mv_fc", "tpeak_ns", "inl_pct", "amp20_mv", "tpeak_charge_ns"}
     assert figures["gain_mv_fc"] == pytest.approx(1.5, rel=0.01)
     assert figures["tpeak_ns"] == pytest.approx(40, rel=0.01)
+    assert figures["tpeak_charge_ns"] == pytest.approx(40, rel=0.01)
     assert figures["inl_pct"] < 0.1
     assert figures["amp20_mv"] == pytest.approx(30, rel=0.01)
+
+
+# Peaking time over the charges
+
+@pytest.mark.parametrize("times, least, greatest", [
+    ([0.0, 148e-9, 152e-9, 155e-9], (148e-9, 1), (155e-9, 20)),
+    ([0.0, 155e-9, 152e-9, 148e-9], (148e-9, 20), (155e-9, 1)),
+    ([9e-7, 150e-9, 149e-9, 151e-9], (149e-9, 10), (151e-9, 20)),
+])
+def test_peaking_span_picks_least_and_greatest(times, least, greatest):
+    # The 0 fC time is a drift's and never counts, however early or late
+    assert peaking_span([0, 1, 10, 20], times) == (least, greatest)
+
+
+def test_peaking_span_needs_a_charge():
+    with pytest.raises(MeasureError, match="no charge above 0 fC"):
+        peaking_span([0], [150e-9])
+
+
+def printed_values(stdout, name):
+    return [float(line.split(" = ")[1]) for line in stdout.splitlines()
+            if line.startswith(f"{name} = ")]
+
+
+@pytest.mark.parametrize("taus", [(44e-9, 36e-9), (36e-9, 44e-9)])
+def test_cli_pulse_prints_least_and_greatest_peaking_time(tmp_path, taus):
+    # An ideal CR-RC of time constant tau peaks tau after its charge; give the 1 fC and
+    # the 20 fC record their own tau, in both orders
+    charges = [0, 1, 2, 10, 20]
+    files = []
+    for charge in charges:
+        tau = {1: taus[0], 20: taus[1]}.get(charge, TAU)
+        time, volts = crrc_record(GAIN * charge, -1, tau=tau)
+        files.append(write_wrdata(tmp_path / f"q{charge}.dat", ["time", "v(out)"], [time, volts]))
+    result, figures = run_measure(
+        "pulse", "--t0", T0, "--polarity", -1, "--files", *files, "--charges", *charges
+    )
+    assert result.returncode == 0, result.stderr
+    assert printed_values(result.stdout, "tpeak_charge_ns") == pytest.approx([36, 44], rel=1e-3)
+    assert figures["tpeak_ns"] == pytest.approx(40, rel=1e-3)
+
+
+def test_cli_mc_prints_no_peaking_span(tmp_path):
+    result, figures = run_measure(*mc_arguments(tmp_path, CASES / "limits.toml"))
+    assert result.returncode == 0, result.stderr
+    assert "tpeak_charge_ns" not in figures
 
 
 def test_cli_pulse_of_another_column(tmp_path):

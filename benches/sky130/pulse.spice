@@ -11,15 +11,12 @@ IQ in vss PULSE(0 0 100n 0.1n 0.1n 9.9n 1)
 set wr_singlescale
 set wr_vecnames
 
-* run one transient for each charge in 2 fC steps, keeping the CSA output too
-let charge = 0
-while charge <= 20
-  let amplitude = charge * 1e-7
+* run one transient for 1 fC and for each charge in 2 fC steps, keeping the CSA output too
+foreach charge 0 1 2 4 6 8 10 12 14 16 18 20
+  let amplitude = $charge * 1e-7
   alter @iq[pulse] = [ 0 $&amplitude 100n 0.1n 0.1n 9.9n 1 ]
   tran 1n 700n
-  set name = "$&charge"
-  wrdata q{$name}.dat v(out) v(xdut.co)
-  let charge = charge + 2
+  wrdata q{$charge}.dat v(out) v(xdut.co)
 end
 .endc
 .end

@@ -491,8 +491,9 @@ parameters:
   pulse_cload:
     display: pulse_cload
     description: the specification's gain limits with 0.2 pF and 2 pF on the output; the specification's
-      peaking-time limits with 0.2 pF and 2 pF on the output; the specification's INL limit with 0.2 pF
-      and 2 pF on the output
+      peaking-time limits with 0.2 pF and 2 pF on the output; the specification's peaking-time limits
+      on the least and the greatest peaking time over the pulse bench's charges from 1 fC to 20 fC, with
+      0.2 pF and 2 pF on the output; the specification's INL limit with 0.2 pF and 2 pF on the output
     spec:
       gain_mv_fc:
         display: gain_load (mV/fC)
@@ -504,6 +505,14 @@ parameters:
       tpeak_ns:
         display: peaking_load (ns)
         description: the specification's peaking-time limits with 0.2 pF and 2 pF on the output
+        minimum:
+          value: 150.0
+        maximum:
+          value: 250.0
+      tpeak_charge_ns:
+        display: peaking_charge (ns)
+        description: the specification's peaking-time limits on the least and the greatest peaking time
+          over the pulse bench's charges from 1 fC to 20 fC, with 0.2 pF and 2 pF on the output
         minimum:
           value: 150.0
         maximum:
@@ -525,6 +534,7 @@ parameters:
         variables:
         - gain_mv_fc
         - tpeak_ns
+        - tpeak_charge_ns
         - inl_pct
         - amp20_mv
         spiceinit_path: build/cace/sky130/spiceinit

@@ -402,7 +402,15 @@ def read_pulse(path, t0, polarity, charge=None, column="v(out)"):
     return in_file(path, pulse_peak, time, volts, t0, polarity)
 
 
-def measure_pulses(files, charges, t0, polarity, column="v(out)"):
+def peaking_span(charges, peak_times):
+    """Least and greatest peaking time over the charges above zero."""
+    timed = [(peak_time, charge) for charge, peak_time in zip(charges, peak_times) if charge > 0]
+    if not timed:
+        raise MeasureError("no charge above 0 fC to take a peaking time from")
+    return min(timed), max(timed)
+
+
+def measure_pulses(files, charges, t0, polarity, column="v(out)", span=False):
     if len(files) != len(charges):
         raise MeasureError(f"{len(files)} pulse files but {len(charges)} charges")
     if len(set(charges)) != len(charges):
@@ -419,12 +427,20 @@ def measure_pulses(files, charges, t0, polarity, column="v(out)"):
         peak_times.append(peak_time)
 
     slope, _ = least_squares_line(charges, amplitudes)
-    return {
+    figures = {
         "gain_mv_fc": slope * 1e3,
         "tpeak_ns": peak_times[charges.index(GAIN_CHARGE)] * 1e9,
         "inl_pct": inl_percent(charges, amplitudes),
         "amp20_mv": amplitudes[charges.index(AMPLITUDE_CHARGE)] * 1e3,
     }
+
+    # Give the least and the greatest peaking time under one name, so that a row holds both
+    if span:
+        (least, least_charge), (greatest, greatest_charge) = peaking_span(charges, peak_times)
+        progress(f"peaking time least {least * 1e9:.5g} ns at {least_charge:g} fC, "
+                 f"greatest {greatest * 1e9:.5g} ns at {greatest_charge:g} fC")
+        figures["tpeak_charge_ns"] = [least * 1e9, greatest * 1e9]
+    return figures
 
 
 def measure_noise(spectrum, pulse, band, t0, polarity):
@@ -681,7 +697,7 @@ def measure_supply(step_path, pulse_path, t0, step, polarity):
 
 def run_pulse(arguments):
     return measure_pulses(arguments.files, arguments.charges, arguments.t0, arguments.polarity,
-                          arguments.column)
+                          arguments.column, span=True)
 
 
 def run_noise(arguments):
@@ -873,7 +889,8 @@ def main(argv=None):
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {format_figure(value)}")
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {format_figure(each)}")
     return 0
 
 

@@ -13,6 +13,6 @@ value="* pulse_cload: the pulse bench under CACE
 .include CACE\{root\}/CACE\{benches\}/pulse.spice
 .param cload=CACE\{cload\}
 .control
-shell python3 -m kisaro.characterise figures --config signoff/csa_shaper_sky130.toml --bench pulse --dir CACE\{simpath\} --out CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data --corner CACE\{corner\} --names gain_mv_fc tpeak_ns inl_pct amp20_mv --param cload=CACE\{cload\}
+shell python3 -m kisaro.characterise figures --config signoff/csa_shaper_sky130.toml --bench pulse --dir CACE\{simpath\} --out CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data --corner CACE\{corner\} --names gain_mv_fc tpeak_ns tpeak_charge_ns inl_pct amp20_mv --param cload=CACE\{cload\}
 .endc
 "}

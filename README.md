@@ -37,13 +37,13 @@ The second installs the Python environment in `build/venv` and passes the tests:
 
 `make characterise KIT=sky130` runs CACE on the schematic netlist and on the netlist that `signoff` extracts from the layout, and writes a Markdown datasheet with a plot for each row and a histogram of the Monte Carlo to `build/cace/sky130/datasheet.md`. `CHARACTERISE_CORNERS=tt` keeps the run to the typical corner, as CI does. `doc/datasheet_sky130.md`, with its plots in `doc/figures/datasheet_sky130/`, is the copy of the whole run of 25 December 2026 at commit a454d3e, which took 10 minutes 22 seconds on 8 cores; it was written from that run's results by `python3 -m kisaro.datasheet` with `--out doc/datasheet_sky130.md --plots doc/figures/datasheet_sky130` and the other options of the Makefile's recipe. Only SKY130 has a datasheet yet, so `KIT=sg13g2` stops with a message.
 
-CACE reads `cace/sky130/csa_shaper.yaml`, which `python3 cace/sky130/generate.py` writes from `signoff/csa_shaper_sky130.toml` and the locked limits that it includes, together with one testbench under `cace/sky130/templates/` for each group of rows that share a bench and its conditions; a test fails while the committed files differ from what the script writes. Each testbench is a code block that includes the kit's models for one corner, the netlist under test and a deck of `benches/sky130/` unchanged, and then calls `python3 -m kisaro.characterise figures`, which runs the bench's post line or command from the sign-off configuration and hands CACE its figures. The decks are therefore the same as in the sign-off run. With the extracted netlist the decks are read with their inner probes renamed as the flat extraction names the nets (`xdut.xbias.st` becomes `xdut.xbias_st`), into `build/cace/sky130/pex/benches/`. The datasheet also gives the ENC against detector capacitance from 0.5 pF to 10 pF, the gain with 1 nA of leakage of either sign, the tenth of ten 20 fC pulses at 50 kHz and 10 kHz, and the output after a 1 mV step of the supply (the `supply` bench, which no row holds).
+CACE reads `cace/sky130/csa_shaper.yaml`, which `python3 cace/sky130/generate.py` writes from `signoff/csa_shaper_sky130.toml` and the locked limits that it includes, together with one testbench under `cace/sky130/templates/` for each group of rows that share a bench and its conditions; a test fails while the committed files differ from what the script writes. Each testbench is a code block that includes the kit's models for one corner, the netlist under test and a deck of `benches/sky130/` unchanged, and then calls `python3 -m kisaro.characterise figures`, which runs the bench's post line or command from the sign-off configuration and hands CACE its figures. The decks are therefore the same as in the sign-off run. Where a bench prints a figure more than once, as the `pulse` bench prints `tpeak_charge_ns`, CACE and the datasheet get the value nearest to, or furthest past, the limits of the row that holds it. With the extracted netlist the decks are read with their inner probes renamed as the flat extraction names the nets (`xdut.xbias.st` becomes `xdut.xbias_st`), into `build/cace/sky130/pex/benches/`. The datasheet also gives the ENC against detector capacitance from 0.5 pF to 10 pF, the gain with 1 nA of leakage of either sign, the tenth of ten 20 fC pulses at 50 kHz and 10 kHz, and the output after a 1 mV step of the supply (the `supply` bench, which no row holds).
 
 When CACE exits with an error, crashes or leaves a point of a parameter without a result, `kisaro.characterise` runs that point's testbench in plain ngspice, with CACE's placeholders filled in by the same names, and the datasheet marks each such figure with (n). CACE's own exit code is given in the datasheet. It is 2 when a limit was missed, and then its figures are kept; it is also 2 when CACE refuses its command line, and then it has left no figures, so every point runs in plain ngspice. `tests/test_characterise.py` forces that case with a patch to a copy of the project.
 
 ## Sign-off
 
-`signoff run signoff/csa_shaper_sky130.toml` checks DRC, LVS and extraction, then runs the `op`, `pulse`, `noise`, `mc`, `startup`, `stb`, `stb_buffer`, `load`, `leakage`, `feedback` and `rate` benches at every corner on the extracted netlist, and the `predict` bench at tt, which runs `kisaro predict` on the same netlist and prints `enc_error_pct`, the prediction's error against ngspice. Every deck takes the output load from its parameter `cload`, 1 pF unless a row sets it, and rows of the project's own repeat the specification's ENC, gain, peaking and INL limits with 0.2 pF and 2 pF. The `load` bench gives the change of the peaking time with 0.2 pF and 2 pF against 1 pF at tt. The last three put a DC current of -2 nA to +2 nA on the input, measure the CSA's decay time and the ENC with 1 nA of leakage, and send ten 20 fC charges at 50 kHz; the specification names neither leakage nor rate, so their rows are the project's own. The `stb` bench is a command, `python3 -m kisaro.bench.stb`, that breaks the shaper amplifier's loop at the gates of its input pair and gives the phase margin by voltage and current injection; `stb_buffer` breaks the output buffer's local loop at the gate of its sink in the same way. Both sweep from 1 Hz to 1 GHz and take the least margin over every crossing of unit loop gain, because the buffer's loop crosses twice. Only a last line of `SIGNOFF PASS` means that the channel is signed off; the SKY130 channel's run has ended so since the `predict` bench was built (see `doc/channel_sky130.rst`, "Results"). `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, with its reason. The specification's limits are in `signoff/csa_shaper_sky130.limits.toml`, a locked copy that is never edited.
+`signoff run signoff/csa_shaper_sky130.toml` checks DRC, LVS and extraction, then runs the `op`, `pulse`, `noise`, `mc`, `startup`, `stb`, `stb_buffer`, `load`, `leakage`, `feedback` and `rate` benches at every corner on the extracted netlist, and the `predict` bench at tt, which runs `kisaro predict` on the same netlist and prints `enc_error_pct`, the prediction's error against ngspice. Every deck takes the output load from its parameter `cload`, 1 pF unless a row sets it, and rows of the project's own repeat the specification's ENC, gain, peaking and INL limits with 0.2 pF and 2 pF. The `pulse` bench gives the peaking time of 10 fC as `tpeak_ns`, and prints the least and the greatest peaking time over its charges from 1 fC to 20 fC under the one name `tpeak_charge_ns`, which the row `peaking_charge` holds with 0.2 pF and 2 pF. The `load` bench gives the change of the peaking time with 0.2 pF and 2 pF against 1 pF at tt. The last three put a DC current of -2 nA to +2 nA on the input, measure the CSA's decay time and the ENC with 1 nA of leakage, and send ten 20 fC charges at 50 kHz; the specification names neither leakage nor rate, so their rows are the project's own. The `stb` bench is a command, `python3 -m kisaro.bench.stb`, that breaks the shaper amplifier's loop at the gates of its input pair and gives the phase margin by voltage and current injection; `stb_buffer` breaks the output buffer's local loop at the gate of its sink in the same way. Both sweep from 1 Hz to 1 GHz and take the least margin over every crossing of unit loop gain, because the buffer's loop crosses twice. Only a last line of `SIGNOFF PASS` means that the channel is signed off; the SKY130 channel's run has ended so since the `predict` bench was built (see `doc/channel_sky130.rst`, "Results"). `SIGNOFF OPEN` means that everything which failed is listed in `signoff/pending`, with its reason. The specification's limits are in `signoff/csa_shaper_sky130.limits.toml`, a locked copy that is never edited.
 
 `signoff/csa_shaper_sg13g2.toml` has the same benches and rows for SG13G2, with the decks of `benches/sg13g2/`, most of which are links to the SKY130 decks because only the netlist differs. It has no layout and no fault entries yet, and CI does not run it. `signoff/csa_shaper_sg13g2_records.toml` adds the SG13G2 headroom, the CSA alone and the noise shares.
 
