@@ -61,7 +61,7 @@ C {devices/iopin.sym} 40 -420 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 500 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -40 0 0 {name=p3 lab=in}
 C {devices/ipin.sym} 40 440 0 0 {name=p5 lab=vbn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -40 1 0 {name=CD model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -40 1 0 {name=CD model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -270 3 0 {name=CL model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 30 0 0 {name=CC model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -420 0 1 {name=l1 sig_type=std_logic lab=vdd}
