@@ -15,7 +15,7 @@ from pathlib import Path
 
 import yaml
 
-from kisaro.spice import PRINTED, SPICEINIT, SpiceError, kit_library, run as run_spice
+from kisaro.spice import SPICEINIT, SpiceError, kit_library, printed_lists, run as run_spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CACE = "CACE"
@@ -318,26 +318,6 @@ def figures_of_run(config, bench_name, directory, names, header_path=None, netli
     return held_values(config, bench_name, output, [name.lower() for name in names])
 
 
-def printed_lists(output, names):
-    """Every value printed as 'name = number' for each name, in the order printed."""
-    found = {name: [] for name in names}
-    for line in output.splitlines():
-        match = PRINTED.match(line)
-        if not match or match.group(1).lower() not in found:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise CharacteriseError(f"{match.group(1)} = {match.group(2)} is not a number") from None
-        if not math.isfinite(value):
-            raise CharacteriseError(f"{match.group(1)} = {match.group(2)} is not finite")
-        found[match.group(1).lower()].append(value)
-    missing = [name for name, values in found.items() if not values]
-    if missing:
-        raise CharacteriseError(f"no value printed for {', '.join(missing)}")
-    return found
-
-
 def margin(value, row):
     """How far a value lies inside a row's limits; negative where it lies outside."""
     inside = []
@@ -353,7 +333,7 @@ def held_values(config, bench_name, output, names):
     greatest, gives CACE the value nearest to or furthest past its row's limits."""
     try:
         found = printed_lists(output, names)
-    except CharacteriseError as error:
+    except SpiceError as error:
         raise CharacteriseError(f"{bench_name}: {error}") from None
     values = {}
     for name, printed in found.items():

@@ -57,15 +57,15 @@ def run(deck, folder, spiceinit=None, environment=None):
     return log
 
 
-def printed_values(log, names):
-    """Read each named value that a deck printed as 'name = number', exactly once."""
-    found = {}
+def printed_lists(log, names, once=False):
+    """Every value that a deck printed as 'name = number' for each named figure, in order."""
+    found = {name: [] for name in names}
     for line in log.splitlines():
         match = PRINTED.match(line)
-        if not match or match.group(1).lower() not in names:
+        if not match or match.group(1).lower() not in found:
             continue
         name = match.group(1).lower()
-        if name in found:
+        if once and found[name]:
             raise SpiceError(f"{name} is printed twice")
         try:
             value = float(match.group(2))
@@ -73,11 +73,16 @@ def printed_values(log, names):
             raise SpiceError(f"{name} = {match.group(2)} is not a number") from None
         if not math.isfinite(value):
             raise SpiceError(f"{name} = {match.group(2)} is not finite")
-        found[name] = value
-    missing = [name for name in names if name not in found]
+        found[name].append(value)
+    missing = [name for name, values in found.items() if not values]
     if missing:
         raise SpiceError(f"no value printed for {', '.join(missing)}")
     return found
+
+
+def printed_values(log, names):
+    """Read each named value that a deck printed as 'name = number', exactly once."""
+    return {name: values[0] for name, values in printed_lists(log, names, once=True).items()}
 
 
 # Deck lines and templates
