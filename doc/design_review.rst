@@ -23,7 +23,7 @@ First review
    * - 2
      - The strong-inversion model puts the sizing optimum at the shortest length, where its gm is about three times too high, and a single device above 100 um has no model.
      - high
-     - Kisaro joins equations (1) and (2) to the weak-inversion limit through a smoothed overdrive, fits its constants per length, drops points whose gm or Cgs error exceeds 10 %, fails on a grid edge, names the bound that holds the optimum and draws instances of at most 100 um (``doc/method.rst``). For the channel's own input branch (38.8 uW), feedback capacitor and feedback noise its SKY130 optimum is 101.7 um by 0.2475 um (``make sizing`` of 24 December 2026), and the channel draws it as two instances of 50.875 um from ``design/sky130/sizing.json``. The predicted ENC of the extracted channel at tt lies 0.68 % from ngspice's, with the model's own gm and Cgs.
+     - Kisaro joins equations (1) and (2) to the weak-inversion limit through a smoothed overdrive, fits its constants per length, drops points whose gm or Cgs error exceeds 10 %, fails on a grid edge, names the bound that holds the optimum and draws instances of at most 100 um (``doc/method.rst``). For the channel's own input branch (38.8 uW), feedback capacitor and feedback noise its SKY130 optimum is 101.7 um by 0.2475 um (``make sizing`` of 24 December 2026), and the channel draws it as two instances of 50.875 um from ``design/sky130/sizing.json``. The predicted ENC of the extracted channel at tt lies 0.62 % from ngspice's, with the model's own gm and Cgs.
      - ``tests/test_sweep.py``, ``tests/test_fit.py``, ``tests/test_noise_ngspice.py`` and ``tests/test_sizing_file.py``; the ``prediction`` row of ``signoff run``.
    * - 3
      - The SG13G2 CSA output sits at 0.15 V to 0.17 V at ff_hot, too low for the input device and its cascode.
@@ -109,17 +109,17 @@ Review of the first layout
    * - 10
      - The shaper resistors' real noise takes the ENC margin.
      - medium
-     - The differentiator is 1 pF of MIM with 132 um of 0.69 um high_po, and most of the input current comes through a resistor, which is quieter than the PMOS load. In the sign-off run of 24 December 2026 with Kisaro's input device, the ENC is at most 334.2 e- (ss_hot with 0.2 pF), which meets the 350 e- row. It misses the 300 e- aimed at for margin at the four 85 C corners: ss_hot (332.8 e- with 1 pF), ff_hot_lowvdd (330.8 e-), ff_hot (307.0 e-) and ff_highpass_hot (305.8 e-).
+     - The differentiator is 1 pF of MIM with 132 um of 0.69 um high_po, and most of the input current comes through a resistor, which is quieter than the PMOS load. In the sign-off run of 25 December 2026, the ENC is at most 331.6 e- (ss_hot with 0.2 pF), which meets the 350 e- row. It misses the 300 e- aimed at for margin at the four 85 C corners: ss_hot (330.2 e- with 1 pF), ff_hot_lowvdd (328.3 e-), ff_hot (304.6 e-) and ff_highpass_hot (303.4 e-).
      - The enc row at every corner; the per-device noise shares at tt in the channel document.
    * - 11
      - The shaper amplifier has too little phase margin, and nothing would catch a loss.
      - medium
-     - The amplifier is compensated by a 9 um by 9 um MIM capacitor with a nulling resistor, and a lead capacitor across the gain resistor cancels the pole at the virtual ground. The margin is 64.9 to 77.2 degrees over the eight corners and the three loads on the extracted netlist.
+     - The amplifier is compensated by a 9 um by 9 um MIM capacitor with a nulling resistor, and a lead capacitor across the gain resistor cancels the pole at the virtual ground. The margin is 65.1 to 77.5 degrees over the eight corners and the three loads on the extracted netlist.
      - The ``stb`` bench and the ``phase_margin`` row with its ``[[goal]]``, both at least 50 degrees, and the ``half_cc_sky130`` fault, which fails the row.
    * - 12
      - The feedback saturates at about 0.5 nA, so detector leakage and high rates push the CSA out of its range.
      - medium
-     - The DC feedback is a current-limited transconductor of the Krummenacher type: a PMOS pair with a PTAT tail of 2.1 nA at ss_cold, whose slow side returns its current through a held NMOS mirror. It carries leakage of either sign up to the tail current, while its small-signal resistance keeps the CSA's decay at 28 to 42 peaking times. On the extracted netlist the gain moves by at most 0.72 % from -2 nA to +2 nA, the tenth of ten 20 fC charges at 50 kHz lies within 0.82 % of the first, and the feedback raised the ENC by 6 e- to 11 e- when it replaced the subthreshold device. The start-up device XK1 is 16 um long and carries at most 3.0 pA with 2 nA of leakage (``startup_device`` bench on the schematic, recorded in the channel document).
+     - The DC feedback is a current-limited transconductor of the Krummenacher type: a PMOS pair with a PTAT tail of 2.1 nA at ss_cold, whose slow side returns its current through a held NMOS mirror. It carries leakage of either sign up to the tail current, while its small-signal resistance keeps the CSA's decay at 29 to 41 peaking times. On the extracted netlist the gain moves by at most 0.69 % from -2 nA to +2 nA, the tenth of ten 20 fC charges at 50 kHz lies within 0.83 % of the first, and the feedback raised the ENC by 6 e- to 11 e- when it replaced the subthreshold device. The start-up device XK1 is 16 um long and carries at most 3.0 pA with 2 nA of leakage (``startup_device`` bench on the schematic, recorded in the channel document).
      - The ``leakage``, ``feedback`` and ``rate`` benches with the rows ``leakage_gain``, ``feedback_time`` and ``rate`` and their ``[[goal]]`` entries, and the ``low_feedback_limit_sky130`` fault, which fails ``leakage_gain``.
    * - 13
      - The PMOS cascode is close to the triode edge at a crossing.
@@ -149,8 +149,8 @@ The figures come from the whole ``signoff run`` of 24 December 2026 on the extra
    * - 14
      - The last integrating pole was the bench's ideal 1 pF load, so the gain and the peaking time moved with what the block drives, and 2 pF failed the gain row.
      - high
-     - Every pole is set by a kit capacitor inside the block: XCD and XCL (MIM) and XC3 (NMOS capacitor), and a buffer with an active fall drives ``out``. At tt the gain is 8.57, 8.60 and 8.61 mV/fC and the peaking time 193.0, 194.7 and 197.4 ns with 0.2, 1 and 2 pF.
-     - The rows ``enc_load``, ``gain_load``, ``peaking_load`` and ``inl_load`` at 0.2 pF and 2 pF at every corner; ``load_peaking`` (1.34 %, at most 5 %) with its ``[[goal]]``; the ``no_buffer_sky130`` fault, which takes ``out`` from ``n3`` and fails ``load_peaking`` with 14.1 %; ``tests/test_measure_load.py``.
+     - Every pole is set by a kit capacitor inside the block: XCD and XCL (MIM) and XC3 (NMOS capacitor), and a buffer with an active fall drives ``out``. At tt the gain is 8.77, 8.80 and 8.82 mV/fC and the peaking time of 10 fC 194.5, 196.2 and 198.9 ns with 0.2, 1 and 2 pF.
+     - The rows ``enc_load``, ``gain_load``, ``peaking_load`` and ``inl_load`` at 0.2 pF and 2 pF at every corner; ``load_peaking`` (1.38 %, at most 5 %) with its ``[[goal]]``; the ``no_buffer_sky130`` fault, which takes ``out`` from ``n3`` and fails ``load_peaking`` with 14.2 %; ``tests/test_measure_load.py``.
    * - 15
      - The input branch follows the supply, so a supply step reaches the output.
      - medium
@@ -164,7 +164,7 @@ The figures come from the whole ``signoff run`` of 24 December 2026 on the extra
    * - 17
      - The worst ENC is at the smallest load, because the buffer's noise is bounded only by its gm over the load.
      - high
-     - The MIM capacitor XCO (22 um by 22 um) at ``out`` bounds the buffer's noise bandwidth. The ENC at ss_hot is 334.2, 332.8 and 332.2 e- with 0.2, 1 and 2 pF in the sign-off run of 24 December 2026 with Kisaro's input device, and the buffer takes 5.0 % of the output noise power at tt.
+     - The MIM capacitor XCO (22 um by 22 um) at ``out`` bounds the buffer's noise bandwidth. The ENC at ss_hot is 331.6, 330.2 and 329.7 e- with 0.2, 1 and 2 pF in the sign-off run of 25 December 2026, and the buffer takes 5.0 % of the output noise power at tt.
      - The ``enc`` row and ``enc_load`` at 0.2 pF and 2 pF at every corner; the ``noise_shares`` bench of ``signoff/csa_shaper_sky130_records.toml``.
    * - 18
      - A plain follower still puts the load into the peaking time.
@@ -175,11 +175,11 @@ The figures come from the whole ``signoff run`` of 24 December 2026 on the extra
      - An NMOS capacitor at the output's level is not flat over a pulse.
      - high
      - XC3 sits at ``n3``, the amplifier output's level of 0.84 V to 1.03 V, and moves by 2.3 % to 6.6 % at the bottom of a 20 fC pulse (``mos_cap`` bench on the schematic). The output's level carries no capacitor but the MIM capacitor XCO.
-     - The ``peaking``, ``peaking_load``, ``inl`` and ``inl_load`` rows; the INL is at most 0.52 % (ss_lowpass_cold, 2 pF).
+     - The ``peaking``, ``peaking_load``, ``inl`` and ``inl_load`` rows; the INL is at most 0.60 % (ss_lowpass_cold, 2 pF).
    * - 20
      - A follower slews at 2 pF on the cold slow corners.
      - medium
-     - The sink's current rises on the falling edge through XCX. The buffer carries 2.89 uA at ss_cold and 3.93 uA at ss_lowpass_cold (``buffer_op`` bench on the schematic), and the INL with 2 pF is 0.18 % at ss_cold and 0.52 % at ss_lowpass_cold. The power at ff_hot is 87.6 uW.
+     - The sink's current rises on the falling edge through XCX. The buffer carries 2.89 uA at ss_cold and 3.93 uA at ss_lowpass_cold (``buffer_op`` bench on the schematic), and the INL with 2 pF is 0.15 % at ss_cold and 0.60 % at ss_lowpass_cold. The power at ff_hot is 87.6 uW.
      - ``inl_load`` at 2 pF at every corner; the ``power`` row.
 
 Faults found in the landed tool
@@ -216,3 +216,8 @@ These faults were found by running the tool as it had landed and by reading its 
      - low
      - The datasheet and channel documents name the 10 ns rectangular pulse.
      - None, a change of words.
+   * - 25
+     - The pulse bench timed 10 fC only, and 1 fC peaked in 149.7 ns at ff_cold with 0.2 pF.
+     - high
+     - XCD grew to 22.4 um square, centring the span at 151.2 ns to 248.4 ns.
+     - The ``peaking_charge`` row.

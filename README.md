@@ -35,7 +35,7 @@ The second installs the Python environment in `build/venv` and passes the tests:
 
 ## Datasheet
 
-`make characterise KIT=sky130` runs CACE on the schematic netlist and on the netlist that `signoff` extracts from the layout, and writes a Markdown datasheet with a plot for each row and a histogram of the Monte Carlo to `build/cace/sky130/datasheet.md`. `CHARACTERISE_CORNERS=tt` keeps the run to the typical corner, as CI does. `doc/datasheet_sky130.md`, with its plots in `doc/figures/datasheet_sky130/`, is the copy of the whole run of 25 December 2026 at commit a454d3e, which took 10 minutes 22 seconds on 8 cores; it was written from that run's results by `python3 -m kisaro.datasheet` with `--out doc/datasheet_sky130.md --plots doc/figures/datasheet_sky130` and the other options of the Makefile's recipe. Only SKY130 has a datasheet yet, so `KIT=sg13g2` stops with a message.
+`make characterise KIT=sky130` runs CACE on the schematic netlist and on the netlist that `signoff` extracts from the layout, and writes a Markdown datasheet with a plot for each row and a histogram of the Monte Carlo to `build/cace/sky130/datasheet.md`. `CHARACTERISE_CORNERS=tt` keeps the run to the typical corner, as CI does. `doc/datasheet_sky130.md`, with its plots in `doc/figures/datasheet_sky130/`, is the copy of the whole run of 25 December 2026 at commit d78e7db, which took 16 minutes 39 seconds on 8 cores that other runs shared; it was written from that run's results by `python3 -m kisaro.datasheet` with `--out doc/datasheet_sky130.md --plots doc/figures/datasheet_sky130` and the other options of the Makefile's recipe. Only SKY130 has a datasheet yet, so `KIT=sg13g2` stops with a message.
 
 CACE reads `cace/sky130/csa_shaper.yaml`, which `python3 cace/sky130/generate.py` writes from `signoff/csa_shaper_sky130.toml` and the locked limits that it includes, together with one testbench under `cace/sky130/templates/` for each group of rows that share a bench and its conditions; a test fails while the committed files differ from what the script writes. Each testbench is a code block that includes the kit's models for one corner, the netlist under test and a deck of `benches/sky130/` unchanged, and then calls `python3 -m kisaro.characterise figures`, which runs the bench's post line or command from the sign-off configuration and hands CACE its figures. The decks are therefore the same as in the sign-off run. Where a bench prints a figure more than once, as the `pulse` bench prints `tpeak_charge_ns`, CACE and the datasheet get the value nearest to, or furthest past, the limits of the row that holds it. With the extracted netlist the decks are read with their inner probes renamed as the flat extraction names the nets (`xdut.xbias.st` becomes `xdut.xbias_st`), into `build/cace/sky130/pex/benches/`. The datasheet also gives the ENC against detector capacitance from 0.5 pF to 10 pF, the gain with 1 nA of leakage of either sign, the tenth of ten 20 fC pulses at 50 kHz and 10 kHz, and the output after a 1 mV step of the supply (the `supply` bench, which no row holds).
 
