@@ -38,7 +38,7 @@ XM2 is the NMOS cascode. The gates of the load and of both cascodes are filtered
 
 The feedback capacitor XCF is a 7.5 um by 7.5 um MIM capacitor. The DC feedback is a transconductor of the Krummenacher type, whose largest current is set by its tail and whose small-signal resistance by its transconductance, so that the two are set apart. A pair of pfet_01v8_lvt devices compares the CSA output ``co`` (gates of XT2A and XT2B, 1 um and 5 um by 2 um) with the reference ``vfb`` (gate of XT1, 6 um by 2 um). The tail XT3 (1 um by 8 um) copies through the diode XT7 the current of three nfet_01v8_lvt of 1 um by 16 um in series on ``vbn`` (XT8A to XT8C), 3.2 nA at tt and 2.1 nA at ss_cold (schematic operating points). XT1's drain feeds the input. The 1 um device XT2A carries one sixth of the other side into the diode XT4 (nfet_01v8_lvt, 0.5 um by 10 um), whose gate node ``ng`` is held by the NMOS capacitor XT6 (10 um by 10 um); XT5, six times XT4, returns that current to the input, and XT2B sends the rest to vss.
 
-At DC the net current into the input is the current of XT5 less that of XT1, which spans plus and minus the tail current, so the feedback takes detector leakage of either sign up to the tail current. Within the signal band only XT1 moves, because ``ng`` is held, and it moves with half the transconductance of one pair device: the small-signal resistance is about 4 n Ut over the tail current, and both figures follow the same PTAT tail. The ratio of six between XT5 and XT4 makes the time constant of the hold node six times longer for the same capacitor, so that the slow path does not shorten the CSA's decay after a pulse. The CSA output decays to 1/e in 4.5 us to 9.5 us after 1 fC, 29 to 41 peaking times (``feedback`` bench, extracted netlist). A PMOS pair was chosen because a large positive swing of ``co`` turns XT2A and XT2B off and sends the whole tail through XT1 into the input, so an overload of the signal's polarity returns at the tail current; with an NMOS pair, the same overload lifted the pair's sources above the hold diode and the slow path stopped (in a schematic trial, the operating point at ss_cold held ``co`` at 1.08 V with 2 nA of leakage). The lvt diode XT4 keeps ``ng`` low enough that XT2A still conducts when ``co`` falls to vss; with a nfet_01v8 diode in a schematic trial, the CSA output fell to a few millivolts and stayed there in the leakage runs at five of the eight corners.
+At DC the net current into the input is the current of XT5 less that of XT1, which spans plus and minus the tail current, so the feedback takes detector leakage of either sign up to the tail current. Within the signal band only XT1 moves, because ``ng`` is held, and it moves with half the transconductance of one pair device: the small-signal resistance is about 4 n Ut over the tail current, and both figures follow the same PTAT tail. The ratio of six between XT5 and XT4 makes the time constant of the hold node six times longer for the same capacitor, so that the slow path does not shorten the CSA's decay after a pulse. The CSA output decays to 1/e in 4.5 us to 9.5 us after 1 fC, 29 to 41 peaking times (``feedback`` bench, extracted netlist, sign-off run of 25 December 2026). A PMOS pair was chosen because a large positive swing of ``co`` turns XT2A and XT2B off and sends the whole tail through XT1 into the input, so an overload of the signal's polarity returns at the tail current; with an NMOS pair, the same overload lifted the pair's sources above the hold diode and the slow path stopped (in a schematic trial, the operating point at ss_cold held ``co`` at 1.08 V with 2 nA of leakage). The lvt diode XT4 keeps ``ng`` low enough that XT2A still conducts when ``co`` falls to vss; with a nfet_01v8 diode in a schematic trial, the CSA output fell to a few millivolts and stayed there in the leakage runs at five of the eight corners.
 
 ``vfb`` is 0.43 of vdd, a tap of the shaper's reference divider, so the CSA output sits at 0.47 V to 0.58 V over the corners. That keeps it above the NMOS cascode's source ``nd`` at the hot corners, where the input device's Vgs, which set the output level of the earlier subthreshold feedback, falls to 0.43 V, and low enough at ss_cold and 1.08 V that the pair's tail keeps 0.16 V. XK1, a plain nfet_01v8 of 0.42 um by 16 um from vdd to ``in`` with its gate on the CSA output, pulls the input up during power-on. The ``startup_device`` bench of ``signoff/csa_shaper_sky130_records.toml`` gives XK1's current with 2 nA of leakage in the signal's direction and the charge that it passes during a 20 fC pulse. On the schematic (``signoff sim --schematic`` of 24 December 2026, because devices are renumbered in the extracted netlist), the current is at most 3.0 pA (ff_highpass_hot) and the charge at most 0.12 fC (ff_hot). In a schematic trial of an earlier layout with XK1 removed (a scratch netlist, not committed), the fast power-on at ss_cold left ``co`` at 0.35 V after 1 ms instead of 0.48 V.
 
@@ -72,7 +72,7 @@ Output buffer
 
 The buffer is an NMOS source follower with an active fall. The follower XF (nfet_01v8_lvt, 60 um by 0.5 um in six fingers) takes ``n3`` to ``out``. Its drain ``x`` is fed from vdd by XRX (0.35 um high_po, 70 um), and its sink XFS (nfet_01v8_lvt, 72 um by 2 um in eight fingers) takes its DC gate voltage from ``vbn`` through XRG (0.35 um high_po, 800 um, about 0.75 MOhm). The MIM capacitor XCX (22 um by 22 um) couples ``x`` to the sink's gate ``g``. When ``out`` must fall faster than the sink's own current allows, the follower's current drops, ``x`` rises and XCX lifts ``g``, so the sink pulls harder. The same local loop divides the follower's output resistance by about its loop gain, which keeps the load out of the peaking time. The MIM capacitor XCO (22 um by 22 um, about 1 pF) at ``out`` bounds the buffer's noise bandwidth, which would otherwise be set by the smallest load.
 
-The ``buffer_op`` bench of ``signoff/csa_shaper_sky130_records.toml`` gives the buffer's operating point (schematic, 24 December 2026). It carries 4.18 uA at tt, from 2.89 uA at ss_cold to 5.70 uA at ff_hot, and XF keeps at least 0.32 V from drain to source (ff_hot_lowvdd). An NMOS follower puts ``out`` about a threshold below ``n3``, from 0.29 V at ss_lowpass_cold to 0.59 V at ff_highpass_hot. At ss_lowpass_cold a 20 fC pulse takes ``out`` down to about 0.11 V, where the sink keeps only about 0.11 V from drain to source, and the INL there rises from 0.15 % with 0.2 pF to 0.60 % with 2 pF in the sign-off run, the highest of every corner and load.
+The ``buffer_op`` bench of ``signoff/csa_shaper_sky130_records.toml`` gives the buffer's operating point (schematic, 24 December 2026). It carries 4.18 uA at tt, from 2.89 uA at ss_cold to 5.70 uA at ff_hot, and XF keeps at least 0.32 V from drain to source (ff_hot_lowvdd). An NMOS follower puts ``out`` about a threshold below ``n3``, from 0.29 V at ss_lowpass_cold to 0.59 V at ff_highpass_hot. At ss_lowpass_cold a 20 fC pulse takes ``out`` down to about 0.11 V, where the sink keeps only about 0.11 V from drain to source, and the INL there rises from 0.15 % with 0.2 pF to 0.60 % with 2 pF in the sign-off run of 25 December 2026, the highest of every corner and load.
 
 The local loop is a band-pass one, because XCX and XRG, with the sink's gate capacitance of 622 fF at tt, pass it only above about 120 kHz. In its flat band the loop gain is the sink's gm times the resistance at ``x`` times the divider of XCX onto the sink's gate. At the tt operating point, with 100.2 uS, 70.6 kOhm and 1.12 pF against 0.62 pF, this closed form gives 12.15 dB (``buffer_op``). The ``stb_buffer`` bench breaks the loop at the sink's gate and sweeps from 1 Hz, so it sees both crossings of unit gain. On the schematic at tt with 1 pF (``signoff sim --schematic`` of 24 December 2026) its greatest loop gain is 11.82 dB, near 1 MHz. The loop rises through unit gain at 25.8 kHz on the high-pass's slope with a margin of 105.9 degrees, and falls through it at 11.3 MHz with 55.9 degrees. A first-order high-pass of 12.15 dB in its flat band and a corner of 120 kHz puts the low crossing at 120 kHz / sqrt(4.05^2 - 1) = 30.6 kHz with a lead of 75.7 degrees, a margin of 104.3 degrees. The ``buffer_margin`` row takes the lesser margin of the two crossings at each corner and load, which is the high crossing everywhere (see "Stability").
 
@@ -366,4 +366,4 @@ Simulation notes
 
 The startup bench integrates with ``method=gear``. With the default trapezoidal rule and a 200 ns step limit, one run at ff_hot of an earlier layout threw the output node to a false solution far below vss.
 
-The operating points, noise shares and headroom figures of the schematic in this document were run by ``signoff sim`` in the same HSPICE compatibility mode (``hs a``) that ``signoff`` selects for its own runs. The headroom, overload and noise share runs, the sign-off run and the prediction were made again after Kisaro's input device was drawn. The other runs named with a date in this document (the operating points of the load and the feedback tail, the schematic's peaking times, ``startup_device``, ``mos_cap``, ``buffer_op``, the two second loop breaks and the runs with wire resistance) were made with the first 120 um device and were not repeated; none of them measures the input device, and with the change the phase margins of the sign-off run moved by about 0.1 degree and the peaking time by 0.3 % or less. Every run dated 24 December 2026 was also made before XCD grew from 22 um to 22.4 um square, which lengthened the peaking time by about 1 % and moved the phase margins by 0.2 degree or less in the sign-off run. ``kisaro.bench.stb`` and ``kisaro.bench.resistors`` write the same ``.spiceinit`` settings into their run folders.
+The operating points, noise shares and headroom figures of the schematic in this document were run by ``signoff sim`` in the same HSPICE compatibility mode (``hs a``) that ``signoff`` selects for its own runs. The headroom, overload and noise share runs, the sign-off run and the prediction were made again after Kisaro's input device was drawn. The other runs named with a date in this document (the operating points of the load and the feedback tail, ``startup_device``, ``mos_cap``, ``buffer_op``, the two second loop breaks and the first table of runs with wire resistance) were made with the first 120 um device and were not repeated; none of them measures the input device, and with the change the phase margins of the sign-off run moved by about 0.1 degree and the peaking time by 0.3 % or less. Every run dated 24 December 2026 was also made before XCD grew from 22 um to 22.4 um square, which lengthened the peaking time by about 1 % and moved the phase margins by 0.2 degree or less in the sign-off run. ``kisaro.bench.stb`` and ``kisaro.bench.resistors`` write the same ``.spiceinit`` settings into their run folders.

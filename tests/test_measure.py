@@ -20,7 +20,7 @@ from kisaro.bench.measure import (
     read_limits,
     settled,
 )
-from kisaro.spice import MeasureError, read_columns
+from kisaro.spice import MeasureError, printed_lists, read_columns
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 
@@ -416,11 +416,6 @@ def test_peaking_span_needs_a_charge():
         peaking_span([0], [150e-9])
 
 
-def printed_values(stdout, name):
-    return [float(line.split(" = ")[1]) for line in stdout.splitlines()
-            if line.startswith(f"{name} = ")]
-
-
 @pytest.mark.parametrize("taus", [(44e-9, 36e-9), (36e-9, 44e-9)])
 def test_cli_pulse_prints_least_and_greatest_peaking_time(tmp_path, taus):
     # An ideal CR-RC of time constant tau peaks tau after its charge; give the 1 fC and
@@ -435,7 +430,8 @@ def test_cli_pulse_prints_least_and_greatest_peaking_time(tmp_path, taus):
         "pulse", "--t0", T0, "--polarity", -1, "--files", *files, "--charges", *charges
     )
     assert result.returncode == 0, result.stderr
-    assert printed_values(result.stdout, "tpeak_charge_ns") == pytest.approx([36, 44], rel=1e-3)
+    printed = printed_lists(result.stdout, ["tpeak_charge_ns"])["tpeak_charge_ns"]
+    assert printed == pytest.approx([36, 44], rel=1e-3)
     assert figures["tpeak_ns"] == pytest.approx(40, rel=1e-3)
 
 
